@@ -29,7 +29,7 @@ rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
 * loop closed, fb_tap on fb_in
-xcore vin 0 vout vref ibias fb_tap fb_tap cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
 
 * 100 pF on-chip load and load current
 .include $ROOT/benches/load_100p.inc
@@ -44,21 +44,22 @@ vtest_zc gate_z 0 dc 1 ac 0
 xrzcz_t gate_z vin_t rzcz
 
 .control
-save vout xcore.gate i(vtest_gate) i(vtest_zc)
+save vout gate i(vtest_gate) i(vtest_zc)
 op
-let gate_level = v(xcore.gate)
+let gate_level = v(gate)
 alter vtest_gate dc = $&gate_level
 alter vtest_zc dc = $&gate_level
 alter @vtest_gate[acmag] = 1
 alter @vtest_zc[acmag] = 1
 ac lin 1 100k 100k
 let cg = abs(imag(i(vtest_gate)))/(2*pi*100e3)
-let cz_eff = abs(imag(1/(-1/i(vtest_zc))))
 let zz = -1/i(vtest_zc)
 let cz = 1/(2*pi*100e3*abs(imag(zz)))
 let cz_over_cg = cz/cg
-echo "cg_pf = $&cg"
-echo "cz_pf = $&cz"
+let cg_pf = cg * 1e12
+let cz_pf = cz * 1e12
+echo "cg_pf = $&cg_pf"
+echo "cz_pf = $&cz_pf"
 echo "cz_over_cg = $&cz_over_cg"
 .endc
 

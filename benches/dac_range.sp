@@ -38,7 +38,7 @@ vtrim0 trim0_source 0 0
 rtrim0 trim0_source trim0 1k
 
 * amplifier, DAC and everything on ea_out during calibration
-xea vin 0 inp vref ea_out ibias fold_a fold_b dac_bias ea
+xea vin 0 inp vref ea_out ibias fold_a fold_b dac_bias vout ea
 xdac vin 0 dac_bias fold_a fold_b trim4 trim3 trim2 trim1 trim0 trim_dac
 xswitches vin 0 cal mux_out fb_in vref ea_out gate cal_switches
 xpass vin gate vout pass_device

@@ -30,18 +30,19 @@ rtrim2 low trim2 1k
 rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
-xcore vin 0 vout vref ibias fb_tap fb_in cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_tap drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
 
 * 100 pF on-chip load and load current
 .include $ROOT/benches/load_100p.inc
 iload_dc vout 0 dc {iload}
 
-* Break the loop between fb_tap and fb_in: vinj in series, iinj into fb_tap.
-vinj fb_in fb_tap dc 0 ac 0
-iinj 0 fb_tap dc 0 ac 0
+* Break the loop between the isolation switch (drive) and the pass gate, where the divider's
+* path and the path from vout into ea's folding node both cross: vinj in series, iinj into drive.
+vinj gate drive dc 0 ac 0
+iinj 0 drive dc 0 ac 0
 
 .control
-save vout fb_tap fb_in i(vinj)
+save vout drive gate i(vinj)
 op
 print v(vout)
 
@@ -49,7 +50,7 @@ print v(vout)
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 20 10 1g
-let tv = -v(fb_tap)/v(fb_in)
+let tv = -v(drive)/v(gate)
 
 * current injection
 alter @vinj[acmag] = 0

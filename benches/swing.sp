@@ -28,7 +28,7 @@ rtrim2 low trim2 1k
 rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
-xcore vin 0 vout vref ibias fb_tap fb_in cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_in gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
 
 * 100 pF on-chip load and load current
 .include $ROOT/benches/load_100p.inc
@@ -40,18 +40,18 @@ rforce fb_force fb_in 1e12
 vforce fb_force 0 0.9
 
 .control
-save vin vout xcore.gate xcore.ea_out xcore.inp
+save vin vout gate xcore.ea_out xcore.inp
 
 * record the gate at 10 mA, loop closed
 alter iload_dc dc = 10m
 op
-let gate_10ma = v(xcore.gate)
+let gate_10ma = v(gate)
 set gate_10ma = "$&gate_10ma"
 
 * record the gate at no load, loop closed
 alter iload_dc dc = 0
 op
-let gate_0 = v(xcore.gate)
+let gate_0 = v(gate)
 set gate_0 = "$&gate_0"
 
 * open the loop and find the input that puts ea's output at mid-supply

@@ -1,6 +1,6 @@
 * talon-rail error amplifier
 
-.subckt ea vin vss inp inn out ibias fold_a fold_b dac_bias
+.subckt ea vin vss inp inn out ibias fold_a fold_b dac_bias vout
 
 * bias input, one unit of 2 uA
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -9,14 +9,19 @@ xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xtail_a tail_a ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 ad=1.51 as=1.51 pd=10.98 ps=10.98
 xtail_b tail_b ibias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 ad=1.51 as=1.51 pd=10.98 ps=10.98
 
-* Rdeg (about 10 kOhm) joins the two tail halves and carries no DC current, so it sets gm_ea
-* near 0.088 mS at tt without costing tail headroom. A lower Rdeg speeds the load step and
-* costs phase margin at 1 and 10 mA at ss_cold.
-xrdeg tail_a tail_b vss sky130_fd_pr__res_high_po w=0.35 l=11
+* Rdeg (about 7.4 kOhm) joins the two tail halves and carries no DC current, so it sets gm_ea
+* without costing tail headroom. A lower Rdeg speeds the load step and costs phase margin at
+* 1 and 10 mA at ss_cold, which Cf gives back.
+xrdeg tail_a tail_b vss sky130_fd_pr__res_high_po w=0.35 l=8
 
 * input pair, wide for weak inversion and a high source node at ss_cold
 xin_a fold_a inp tail_a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xin_b fold_b inn tail_b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Cf (0.5 pF) couples a fast output error into fold_b, the side that raises the gate, and draws
+* no quiescent current. It is a second feedback path, so the loop is broken at the gate (DR14).
+* At 1 pF it lowers the phase margin at 10 mA below 45 degrees at ss_cold.
+xcf fold_b vout sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * folding sources, about 22 uA each
 xsrc_a fold_a vbp vin vin sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58

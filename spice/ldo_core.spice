@@ -1,9 +1,9 @@
 * talon-rail analog core
 
-.subckt ldo_core vin vss vout vref ibias fb_tap fb_in cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0
+.subckt ldo_core vin vss vout vref ibias fb_tap fb_in drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0
 
 * error amplifier and offset trim
-xea vin vss inp vref ea_out ibias fold_a fold_b dac_bias ea
+xea vin vss inp vref ea_out ibias fold_a fold_b dac_bias vout ea
 xdac vin vss dac_bias fold_a fold_b trim4 trim3 trim2 trim1 trim0 trim_dac
 
 * pass stage and self-compensation
@@ -15,7 +15,7 @@ xdivider vout fb_tap vss divider
 xbleeder vout vss ibias bleeder
 
 * calibration path
-xswitches vin vss cal inp fb_in vref ea_out gate cal_switches
+xswitches vin vss cal inp fb_in vref ea_out drive cal_switches
 xmid vin vss cal mid mid_ref
 xcomparator vin vss ea_out mid cmp_clk cmp comparator
 

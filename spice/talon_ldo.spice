@@ -3,7 +3,7 @@
 .subckt talon_ldo vin vss vout vref ibias clk en ready trim4 trim3 trim2 trim1 trim0
 
 * analog core, placed first to keep the mismatch draw of the core benches
-xcore vin vss vout vref ibias fb fb cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
+xcore vin vss vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 ldo_core
 
 * logic inputs
 * The thresholds are one level because a band between them reads as x in

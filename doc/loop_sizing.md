@@ -118,6 +118,50 @@ At L = 0.15 um the pass device leaks through DIBL at ff_hot, which is why its no
 
 The 11-group device at L = 0.18 um meets both gate margins, but it costs 7 degrees at 1 mA and ss_cold and 33 mV of undershoot at ss_hot, both of which the present device meets. The margin at 1 mA hardly moves with the number of groups and follows the channel length: the longer channel raises the pass stage's output resistance, so the loop's DC gain rises from 83 to 90 dB (loop bench, ss_cold, 1 mA) and the output pole falls towards the crossover. A shorter Rz buys the margin back only at a larger cost in the step. The present device was kept and the row stays open after four recorded attempts (bleeder 12 and 24 um, Rcp 50 um, pass channel 0.18 um); the remaining routes are an ea output stage that reaches within about 0.15 V of vin at ff_hot or a least current that tracks the pass device's leakage.
 
+## Lead capacitor
+
+The loop split above leaves the hot corners over the load-step limits, because after a release from 10 mA ea has only about 8.5 uA to raise the gate, and through Rz that current mostly charges Cz. A MIM capacitor Cf from vout to fold_b, the folding node on the side that raises the gate, turns a fast rise of vout into current at ea's output without any quiescent current. The same path is a second route from vout into the loop that bypasses fb_tap, so the loop bench now breaks the loop between the calibration switch's output (drive) and the pass gate, where every path crosses, and reads it by double injection there (DR14). On the first cut's sizes the new break reads the same margins as the old break at fb_tap (56.2, 68.0, 51.9 and 50.5 degrees at tt).
+
+Every row is a run of the loop and loadstep benches with `signoff sim` on the schematic, Rz as res_high_po length at 1.41 um, Cf as the side of one square cap_mim_m3_1, and Cz units of 50 um by the given length. Phase margins are at 0, 0.1, 1 and 10 mA.
+
+| Cf (um) | Rdeg (um) | Rz (um) | Cz unit (um) | corner | PM (deg) | undershoot, overshoot (mV) |
+|---|---|---|---|---|---|---|
+| none | 11 | 40 | 55 | tt | 56.2, 68.0, 51.9, 50.5 | 195, 220 |
+| none | 11 | 40 | 55 | ss_cold | 61.2, 65.3, 41.8, 42.2 | 159, 189 |
+| none | 11 | 40 | 55 | ss_hot | 56.1, 67.0, 49.4, 48.9 | 249, 256 |
+| none | 11 | 40 | 55 | ff_hot | 56.4, 69.9, 67.0, 67.0 | 240, 265 |
+| 16 | 11 | 40 | 55 | worst of four | 57.3 | 251 (ss_hot), 257 (ff_hot) |
+| 23 | 11 | 40 | 55 | worst of four | 44 to 52 at 10 mA | 249 overshoot at ff_hot |
+| 32 | 11 | 40 | 55 | worst of four | 36 to 41 at 10 mA | |
+| 16 | 8 | 40 | 55 | worst of four | 49.9 | 234 overshoot at ff_hot |
+| 16 | 6 | 40 | 55 | worst of four | 44.0 (ss_cold, 10 mA) | 218 overshoot at ff_hot |
+| 23 | 8 | 40 | 55 | ss_cold | 39.7 at 10 mA | |
+| 16 | 8 | 50 | 55 | tt | 64.0, 68.4, 55.6, 57.9 | 143, 175 |
+| 16 | 8 | 50 | 55 | ss_cold | 66.7, 63.3, 47.1, 47.7 | 114, 146 |
+| 16 | 8 | 50 | 55 | ss_hot | 64.6, 68.6, 54.6, 56.9 | 176, 212 |
+| 16 | 8 | 50 | 55 | ff_hot | 62.7, 72.6, 66.2, 74.9 | 184, 219 |
+| 16 | 8 | 50 | 62 | ss_cold, ff_hot | 47.1 worst | 184, 228 at ff_hot |
+| 16 | 8 | 55 | 66 | tt | 68.9, 67.8, 53.3, 56.7 | 137, 179 |
+| 16 | 8 | 55 | 66 | ss_cold | 69.0, 61.5, 45.1, 46.7 | 110, 148 |
+| 16 | 8 | 55 | 66 | ss_hot | 69.2, 68.3, 52.4, 55.8 | 168, 215 |
+| 16 | 8 | 55 | 66 | ff_hot | 68.8, 74.1, 63.4, 73.2 | 177, 226 |
+| 16 | 8 | 60 | 66 | ss_cold | 43.4 at 1 mA | 106, 143 |
+
+Cf of 16 um (0.5 pF), Rdeg of 8 um and Rz of 55 um were kept. The Cz unit grew from 55 to 66 um, so that Cz stays above eleven times the no-load gate capacitance at ff_hot once the drawn pass device adds its gate wiring (about 0.19 pF, layout-pass-gate-wiring.md). These sizes meet the margins aimed at before layout (45 degrees, 225 mV) at every corner except the overshoot at ff_hot, which is 1 mV over, and where the gate cannot reach its no-load level (below).
+
+## Pass channel length with the lead capacitor
+
+With Cf in place the pass device's channel length was tried again against gate_high_margin (ff_hot) and gate_low_margin (ss_cold). Each attempt is a run of the loop, loadstep, swing and cz_ratio benches at ss_cold and ff_hot on the schematic, with Cf 16, Rdeg 8 and Rz 50.
+
+| attempt | pass device | Cz unit (um) | gate_high_margin at ff_hot (mV) | gate_low_margin at ss_cold (mV) | worst PM (deg) | overshoot at ff_hot (mV) |
+|---|---|---|---|---|---|---|
+| 0 | 10 x 250/0.15 | 62 | -138.4 | 121.5 | 47.1 | 228 |
+| 1 | 11 x 250/0.18 | 80 | 56.2 | 73.5 | 41.1 (ss_cold, 1 mA) | 265 |
+| 2 | 10 x 325/0.18 | 80 | 44.3 | 87.0 | 41.0 (ss_cold, 1 mA) | 271 |
+| 3 | 10 x 300/0.17 | 72 | -4.9 | 101.7 | 42.6 (ss_cold, 1 mA) | 260 |
+
+A longer channel cuts the leakage that holds the no-load gate near 1.77 V at ff_hot, but it raises the gate capacitance, which Cz must follow, and the larger Cz brings back the overshoot at ff_hot and costs 4 to 6 degrees at 1 mA and ss_cold. No length between 0.15 and 0.18 um meets both gate margins, and every one that helps the high margin breaks the gate low margin or the load step. The pass device stays at 10 x 250/0.15, and gate_high_margin and regulates_load_range stay open after these three attempts and the four of the first cut.
+
 ## Results
 
 Figures of the chosen sizes (Rz 40, Rdeg 11, bleeder 18, Cff 0.5 pF) from `signoff sim` on the schematic. The calibrate figures are at tt without mismatch.
