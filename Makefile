@@ -3,13 +3,18 @@
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
+PYTHON_EXE ?= /opt/eda/bin/python
 JOBS ?= $(shell nproc)
 space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup calibrate test check results pending clean
+.PHONY: all setup gds calibrate test check results crossings pending clean
 
-all: cosim
+all: cosim gds
+
+# Drawn cells, built from layout/draw.py and never committed
+gds:
+	$(PYTHON_EXE) layout/draw.py
 
 setup:
 	bash scripts/setup.sh
@@ -29,6 +34,12 @@ TT_BENCHES := loadreg ea_bias mux swing drift dac_range
 results:
 	signoff sim signoff/talon_rail.toml -D worker=_tt $(TT_BENCHES) --corner tt -j $(JOBS)
 	RESULTS_README=1 /usr/bin/python3 scripts/results_table.py build/signoff/talon_rail "build/signoff/talon_rail_tt.sim.$(subst $(space),+,$(TT_BENCHES))"
+
+# Corner crossings, outside CI: each block's shortest bench once at every crossing of corners/crossings.toml
+CROSSINGS := ss_cold_1v95,ff_hot_1v5,ss_cold_rc_low_1v5,ss_cold_rc_low_1v95,ff_hot_rc_high_1v5,ff_hot_rc_high_1v95
+CROSSING_BENCHES := calibrate loop loadstep swing cz_ratio ea_bias dac_range mux comparator
+crossings: setup all
+	signoff sim corners/crossings.toml -D worker=_crossings $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 4 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 pending:
 	@cat signoff/pending

@@ -92,3 +92,48 @@ A second reading of the plan found three more cases. Each held for the plan as w
      - moderate
      - The logic's supply current at 1.8 V with the clock running and the state idle is taken from the routed netlist's power report, and a goal adds it to the quiescent current.
      - own row ``logic_supply_current`` (stretch, measured) and the goal ``quiescent_with_logic_ua`` of at most 120 uA
+
+Review of the first cut and of the layout plan
+----------------------------------------------
+
+The whole run of the first cut, a reading of its waveforms, and a reading of the layout and extraction plan found six more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - Four rows sat within 2 % of their limits on the schematic (phase margin 41.9 degrees at ss_cold and 1 mA, Cz over Cg 10.17 at ff_hot, undershoot 248.6 mV at ss_hot) and the overshoot was missed (264.9 mV at ff_hot). Layout wiring moves all of them the wrong way. The overshoot is slew-limited, because the gate must rise 0.35 V on 8.5 uA of ea current, most of which charges Cz through Rz.
+     - serious
+     - A MIM capacitor Cf (0.5 pF) from vout into ea's folding node fold_b adds gate drive only while vout moves fast and draws no quiescent current. Rdeg, Rz and Cz were sized again with it (``doc/loop_sizing.md``, section "Lead capacitor"). Cf is a second path from vout, so the loop bench breaks the loop between the calibration switch's output and the pass gate, where every path crosses, and reads it by double injection there.
+     - ``loop`` and ``loadstep`` at every corner, at the crossings of ``make crossings`` (``doc/corners.md``), and on the extracted core in CI
+   * - DR15
+     - When cal falls, ea's output sits near its low rail, so the pass gate is pulled far below its regulating level and the supply current peaks for about 130 ns.
+     - moderate
+     - The peak is measured at every corner and given in the datasheet.
+     - ``calibrate`` prints ``inrush_ma``, the measured stretch row ``inrush_current``
+   * - DR16
+     - ea_bias read @m values of ea's devices, which are renumbered and split into fingers once ea is simulated from its extraction, so its headroom rows would lose their runs.
+     - moderate
+     - ea_bias measures from labelled nets of the drawn ea, replica devices in the bench, and port currents through 0 V sources.
+     - ``tail_headroom``, ``cascode_headroom`` and ``ea_slew_current`` on the extracted ea
+   * - DR17
+     - The Rz fault patched ``spice/rzcz.spice``. Once rzcz is drawn, every bench simulates its extraction, which the patch does not touch, so the fault would no longer be caught.
+     - serious
+     - Circuit faults go into cells that stay schematic. The new circuit fault ties the feedback mux's lvt NMOS body to vss (the case of DR3), and the Rz fault moved into the layout.
+     - the faults check: ``mux_body_to_vss`` fails ``mux_on_resistance``
+   * - DR18
+     - The kit's KLayout device generators import gdsfactory, which is not installed, so a layout built on them stops at its first transistor.
+     - moderate
+     - ``layout/draw.py`` draws every device kind from its layers, and each kind was extracted on a one-device cell with ``signoff extract`` before the arrays were drawn.
+     - ``drc`` and ``lvs`` of each drawn cell in its own configuration
+   * - DR19
+     - A layout fault that places the input pair as A A B B changes no net, size or simulated figure, so LVS matches and no row moves.
+     - moderate
+     - The layout fault is a slip in the links between Rz's three segments, which leaves Rz a third of its length. LVS refuses it, because resistor sizes must agree within 1 %.
+     - the faults check of ``signoff/rzcz.toml``: ``rz_segment_link`` is caught by ``lvs``

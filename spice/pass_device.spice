@@ -14,8 +14,4 @@ xgroup8 vout gate vin vin sky130_fd_pr__pfet_01v8 w=250 l=0.15 ad=72.5 as=72.5 p
 xgroup9 vout gate vin vin sky130_fd_pr__pfet_01v8 w=250 l=0.15 ad=72.5 as=72.5 pd=500.58 ps=500.58
 xgroup10 vout gate vin vin sky130_fd_pr__pfet_01v8 w=250 l=0.15 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
-* wire loads
-cw_gate gate vin 20f
-cw_vout vout vin 30f
-
 .ends pass_device

@@ -81,12 +81,4 @@ xu0_1 sink0 dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145
 xsw0_a fold_a bit0_p sink0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw0_b fold_b bit0_n sink0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire loads
-cw_sink4 sink4 vss 5f
-cw_sink3 sink3 vss 3f
-cw_sink2 sink2 vss 2f
-cw_sink1 sink1 vss 1f
-cw_sink0 sink0 vss 1f
-cw_dac_bias dac_bias vss 10f
-
 .ends trim_dac
