@@ -35,7 +35,7 @@ xdut vin 0 vout vref ibias clk en ready trim4 trim3 trim2 trim1 trim0 talon_ldo
 rload vout 0 {1.2/max(iload, 1e-15)}
 
 .control
-save v(vout) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch
+save v(vout) v(ready) v(xdut.cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch
 tran 5n 45u
 
 * output and supply current over the last 5 us
@@ -59,9 +59,17 @@ let settle_us = ((ready_time + exit_time + abs(ready_time - exit_time)) / 2 - 1e
 meas tran vout_ready find v(vout) when v(ready)=0.7 rise=1
 let vout_at_ready_mv = abs(vout_ready - vout_mean) * 1000
 
+* peak supply current after cal falls and the loop closes (DR15)
+* The window starts at the last sample with cal high, found from the vectors so that no failed
+* measurement can leave an old value.
+let cal_high = v(xdut.cal) gt level
+let cal_end = vecmax(cal_high * time)
+let after_cal = time gt cal_end
+let inrush_ma = vecmax(-vin#branch * after_cal) * 1000
+
 * code held after calibration
 let trim_code = 16 * (v(trim4)[length(time) - 1] gt level) + 8 * (v(trim3)[length(time) - 1] gt level) + 4 * (v(trim2)[length(time) - 1] gt level) + 2 * (v(trim1)[length(time) - 1] gt level) + (v(trim0)[length(time) - 1] gt level)
 
-print vout_error_mv settle_us iq_ua trim_code vout_at_ready_mv
+print vout_error_mv settle_us iq_ua trim_code vout_at_ready_mv inrush_ma
 .endc
 .end
