@@ -62,14 +62,4 @@ xdac_u6 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=
 xdac_u7 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_u8 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire loads
-cw_tail_a tail_a vss 3f
-cw_tail_b tail_b vss 3f
-cw_mirror mirror vss 5f
-cw_out out vss 5f
-cw_vbp vbp vss 10f
-cw_vcp vcp vss 10f
-cw_vcn vcn vss 5f
-cw_dac_bias dac_bias vss 10f
-
 .ends ea
