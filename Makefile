@@ -8,13 +8,17 @@ JOBS ?= $(shell nproc)
 space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gds calibrate test check results crossings pending clean
+.PHONY: all setup gds pictures calibrate test check results crossings pending clean
 
 all: cosim gds
 
 # Drawn cells, built from layout/draw.py and never committed
 gds:
 	$(PYTHON_EXE) layout/draw.py
+
+# Pictures of the drawn cells for the README, committed
+pictures: gds
+	$(PYTHON_EXE) layout/render.py
 
 setup:
 	bash scripts/setup.sh

@@ -340,12 +340,14 @@ def draw_pass_device(layout):
     top_edge = tap_cuts[2] + CUT + 0.06 + NWELL_AROUND_DIFF
     box(top, "nwell", -NWELL_AROUND_DIFF, bottom_edge, right + NWELL_AROUND_DIFF, top_edge)
 
-    # join gate bars with a met1 trunk on the left
+    # join gate bars with met1 trunks at both ends, so no finger is fed from one end only
     gate_left, gate_right = -0.7, -0.4
+    strap_left, strap_right = right + 0.2, right + 0.5
     box(top, "met1", gate_left, bottom_edge, gate_right, top_edge)
+    box(top, "met1", strap_left, bottom_edge, strap_right, top_edge)
     for row in (lower, upper):
         for bar in row["bars"].values():
-            box(top, "met1", gate_left, bar[1], bar[2], bar[3])
+            box(top, "met1", gate_left, bar[1], strap_right, bar[3])
 
     # run vout over the outer halves and vin over the inner halves and taps,
     # keeping vin off the inner gate bars

@@ -1,0 +1,31 @@
+# talon-rail layout pictures
+
+import os
+import sys
+
+import klayout.lay as lay
+
+SIZE = 400
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    names = sys.argv[1:] or ["ea", "trim_dac", "pass_device", "rzcz"]
+    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    folder = os.path.join(root, "doc", "layout")
+    os.makedirs(folder, exist_ok=True)
+
+    # render each built cell with the kit's layer colours
+    for name in names:
+        view = lay.LayoutView()
+        view.load_layout(os.path.join(root, "build", "gds", name + ".gds"), 0)
+        view.load_layer_props(layers)
+        view.max_hier()
+        view.zoom_fit()
+        path = os.path.join(folder, name + ".png")
+        view.save_image(path, SIZE, SIZE)
+        print(f"{name} -> {path}")
+
+
+if __name__ == "__main__":
+    main()
