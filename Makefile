@@ -44,6 +44,7 @@ CROSSINGS := ss_cold_1v95,ff_hot_1v5,ss_cold_rc_low_1v5,ss_cold_rc_low_1v95,ff_h
 CROSSING_BENCHES := calibrate loop loadstep swing cz_ratio ea_bias dac_range mux comparator
 crossings: setup all
 	signoff sim corners/crossings.toml -D worker=_crossings $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 4 -j $(JOBS) --out build/crossings | tee build/crossings.log
+	/usr/bin/python3 scripts/crossings_table.py build/crossings > build/crossings.md
 
 pending:
 	@cat signoff/pending
