@@ -866,7 +866,7 @@ def draw_ea(layout):
     cas_b = mos_row(top, "pfet", 6.33, cascode_row, 10.0, 0.5, 8, bars=("bottom",))
     diode_cp = mos_row(top, "pfet", 13.66, cascode_row, 5.71, 0.5, 1, bars=("bottom",))
     bias_pair = mos_row(top, "pfet", 15.2, cascode_row, 5.71, 1.0, 2, bars=("bottom",))
-    feed_dac = mos_row(top, "pfet", 18.6, cascode_row, 0.42, 2.0, 1, bars=("bottom",))
+    feed_dac = mos_row(top, "pfet", 18.6, cascode_row, 1.0, 2.0, 1, bars=("bottom",))
     box(top, "psdm", -1.125, cascode_row - 0.125, feed_dac["diff"][2] + 0.125, cascode_row + 10.125)
     vcp_bar = cas_a["bars"]["bottom"]
     box(top, "met1", vcp_bar[0], vcp_bar[1], column(diode_cp, 1) + 0.13, vcp_bar[3])

@@ -16,14 +16,29 @@ README_UPDATE = os.environ.get("RESULTS_README") == "1"
 
 
 def rows():
-    """(name, about, limit, unit) of every [[spec]] row, the locked file's first."""
+    """(name, about, limit, unit, bench) of every [[spec]] row, the locked file's first."""
     top = tomllib.loads(CONFIG.read_text())
     locked = tomllib.loads(Path(top["include"]).read_text())
     for row in locked.get("spec", []) + top.get("spec", []):
         bars = [f"{word} {row[key]:g}" for word, key in (("at least", "min"), ("at most", "max")) if key in row]
         if row.get("statistic"):
             bars = [f"{row['statistic']} {bar}" for bar in bars]
-        yield row["name"], row.get("about", row["name"]), ", ".join(bars) or "none", row.get("unit", "")
+        yield row["name"], row.get("about", row["name"]), ", ".join(bars) or "none", row.get("unit", ""), row["figure"].split(".")[0]
+
+
+def views():
+    """View that each bench simulates: the drawn cells it holds come from their extraction."""
+    top = tomllib.loads(CONFIG.read_text())
+    drawn = [cell["name"] for cell in top.get("cell", []) if cell.get("layout")]
+    found = {}
+    for bench in top.get("bench", []):
+        if "deck" not in bench:
+            found[bench["name"]] = "none (logic)"
+            continue
+        deck = Path(bench["deck"]).read_text()
+        held = [name for name in drawn if f"spice/{name}.spice" in deck]
+        found[bench["name"]] = ", ".join(held) if held else "none (schematic)"
+    return found
 
 
 def main():
@@ -55,8 +70,9 @@ def main():
         about, _, worst, _, where, _, _, status = [cell.strip() for cell in line.strip("|").split(" | ")]
         table[about] = (worst, where, status)
 
-    lines = ["| Row | Limit | At tt | Worst | Where | Status |", "|---|---|---|---|---|---|"]
-    for name, about, limit, unit in rows():
+    lines = ["| Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |", "|---|---|---|---|---|---|---|"]
+    view = views()
+    for name, about, limit, unit, bench in rows():
         if about not in table:
             sys.exit(f"results_table: row {name} is not in {folder / 'table.md'}")
         worst, where, status = table[about]
@@ -65,7 +81,7 @@ def main():
             values = samples[name]
             shown = f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
         bar = f"{limit} {unit}".strip() if limit != "none" else f"none ({unit})" if unit else limit
-        lines.append(f"| {about} | {bar} | {shown} | {worst} | {where} | {status} |")
+        lines.append(f"| {about} | {bar} | {shown} | {worst} | {where} | {status} | {view.get(bench, 'none')} |")
 
     # name the runs by their date
     day = time.strftime("%Y-%m-%d", time.gmtime((folder / "values.csv").stat().st_mtime))

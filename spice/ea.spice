@@ -51,8 +51,10 @@ xfeed_cn vcn vbp vin vin sky130_fd_pr__pfet_01v8 w=5.71 l=1 ad=1.66 as=1.66 pd=1
 xdiode_cn vcn vcn cn_bottom vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.3 as=0.3 pd=2.64 ps=2.64
 xrcn cn_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=74
 
-* trim unit bias, 8 units in the diode carry 8 Iu (about 33 nA each, so 2 Iu / gm_ea is near 0.75 mV)
-xfeed_dac dac_bias vbp vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trim unit bias, 8 units in the diode carry 8 Iu
+* The feed is 1 um wide so that the LSB (2 Iu / gm_ea) is near 0.8 mV at ss_hot, where 32
+* mismatch samples put the untrimmed offset's sigma at 3.7 mV, and four sigma fits in the range.
+xfeed_dac dac_bias vbp vin vin sky130_fd_pr__pfet_01v8 w=1.0 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_u1 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_u2 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_u3 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
