@@ -17,48 +17,62 @@ A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff` with the kit's models. The whole-circuit rows run talon_ldo with sar_cal in Icarus through ngspice's d_cosim. "At tt" is the typical corner (tt, 1.8 V, 27 C); "Worst" is over the corners tt, ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch samples where a row has them.
+Every figure below is from `signoff` with the kit's models. The four drawn blocks (ea, trim_dac, pass_device and rzcz) are simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them, as the last column says, and the other blocks (divider, bleeder, comparator, mid_ref, cal_switches) from their schematics. signoff's status reads "on the schematic" wherever a bench still holds a schematic block. The whole-circuit rows run talon_ldo with sar_cal in Icarus through ngspice's d_cosim. "At tt" is the typical corner (tt, 1.8 V, 27 C); "Worst" is over the corners tt, ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch samples where a row has them.
 
 <!-- results table, typed out by make results -->
-| Row | Limit | At tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.066 to 2.026 (8 samples) | 4.435 | ff_hot sample 6 | met on the schematic |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.889 | 0.889 | tt | met on the schematic |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.889 | 2.779 | ff_hot | met on the schematic |
-| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 23.51 to 23.51 (8 samples) | 23.507 | tt sample 1 | met on the schematic |
-| Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 112.6 | 112.62 | tt iload=0.0 | met on the schematic |
-| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 56.23, 67.99, 51.98, 50.57 | 41.914 | ss_cold iload=0.001 | met on the schematic |
-| Output at 10 mA against its value at 1 mA | at most 1 % | 0.01424 | 0.0079811 | ss_cold | met on the schematic |
-| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 195 | 248.59 | ss_hot | met on the schematic |
-| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 220.5 | 264.87 | ff_hot | missed on the schematic |
-| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV |  |  |  | not measured |
-| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 79.48 | 84.237 | ss_hot | missed on the schematic (stretch) |
-| Supply rejection at 1 kHz and 1 mA | at least 40 dB | 60.06 | 51.837 | ff_hot | met on the schematic (stretch) |
-| Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 244.7 | 244.72 | tt | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.15 | 0.15 | tt | met |
-| Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met |
-| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.1, 0.717 | 9.475 | ff_hot iload=0.0 | missed on the schematic |
-| Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 154.5 | 121 | ss_cold | met on the schematic |
-| Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 87.31 | 107.57 | ss_cold | met on the schematic |
-| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 8.46 | 8.4599 | tt | measured on the schematic (stretch) |
-| Untrimmed offset as a share of the trim DAC's half range, every sample | at most 1 | 0.05989 to 0.1719 (8 samples) | 0.25531 | ff_hot sample 4 | met on the schematic |
-| Sigma of the untrimmed offset as a share of the DAC's half range (four sigma within range) | sigma at most 0.25 | 0.03862 | 0.077856 | ff_hot, sigma of 8 samples | met on the schematic |
-| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 11.74 | 10.172 | ff_hot | met on the schematic |
-| Feedback mux on-resistance at 0.9 V, which keeps the tap's pole far above the crossover (DR2, DR3) | at most 5000 Ohm | 436.5 | 4346.1 | ss_cold | met on the schematic |
-| Comparator decides 1 mV of overdrive right in both polarities | at least 1 | 1 | 1 | tt | met on the schematic |
-| Clock edge to output at 1 mV of overdrive, within the strobe's high phase | at most 250 ns | 1.333 | 4.8044 | ss_cold | met on the schematic |
-| Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 563.8 | 120.09 | ss_cold | met on the schematic |
-| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 157.4 | -137.73 | ff_hot | missed on the schematic |
-| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0 | 0 | tt | met on the schematic |
-| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.2424 to 1.972 (16 samples) | 2.6185 | ss_cold hold_temp=85 sample 12 | met on the schematic |
-| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.01337 to 1.687 (16 samples) | 2.3622 | ss_hot hold_temp=-20 sample 13 | met on the schematic |
-| Calibration logic's supply current at 1.8 V, clock running, idle after calibration, from the routed netlist's power report | none (uA) | 1.412 | 1.412 | tt | measured (stretch) |
+| Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |
+|---|---|---|---|---|---|---|
+| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.035 to 1.164 (8 samples) | 4.352 | ff_hot sample 7 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.92 | 0.92 | tt | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.92 | 2.982 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 23.51 to 23.51 (8 samples) | 23.507 | tt sample 1 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 116 | 115.96 | tt iload=0.0 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 69.1, 66.46, 55.64, 65.77 | 48.998 | ss_cold iload=0.001 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Output at 10 mA against its value at 1 mA | at most 1 % | 0.01453 | 0.0084371 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 136.9 | 177.35 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180 | 228.35 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV |  |  |  | not measured | none |
+| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.36 | ss_hot | missed on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
+| Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.63 | 50.934 | ff_hot | met on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
+| Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 244.7 | 244.72 | tt | met | none (logic) |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.15 | 0.15 | tt | met | none (logic) |
+| Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
+| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.137, 0.742 | 10.895 | ff_hot iload=0.0 | missed on the schematic | ea, pass_device, rzcz, trim_dac |
+| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 9.813 | 9.8125 | tt | measured on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
+| Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 155 | 119.56 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 89.87 | 108.29 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.345 | 9.3448 | tt | measured on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
+| Untrimmed offset as a share of the trim DAC's half range, every sample | at most 1 | 0.002051 to 0.5406 (8 samples) | 0.57534 | ss_cold sample 7 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Sigma of the untrimmed offset as a share of the DAC's half range (four sigma within range) | sigma at most 0.25 | 0.1727 | 0.17996 | ss_cold, sigma of 8 samples | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 13.42 | 11.716 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Feedback mux on-resistance at 0.9 V, which keeps the tap's pole far above the crossover (DR2, DR3) | at most 5000 Ohm | 436.5 | 4346.1 | ss_cold | met on the schematic | none (schematic) |
+| Comparator decides 1 mV of overdrive right in both polarities | at least 1 | 1 | 1 | tt | met on the schematic | none (schematic) |
+| Clock edge to output at 1 mV of overdrive, within the strobe's high phase | at most 250 ns | 1.333 | 4.8044 | ss_cold | met on the schematic | none (schematic) |
+| Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 558.1 | 117.31 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 153.6 | -142.48 | ff_hot | missed on the schematic | ea, pass_device, rzcz, trim_dac |
+| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0 | 0 | tt | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.4938 to 2.3 (16 samples) | 1.7366 | ss_cold hold_temp=85 sample 9 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.0974 to 1.2 (16 samples) | 1.4974 | ss_hot hold_temp=-20 sample 15 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Calibration logic's supply current at 1.8 V, clock running, idle after calibration, from the routed netlist's power report | none (uA) | 1.412 | 1.412 | tt | measured (stretch) | none (logic) |
 
-The table was typed out by `make results` (scripts/results_table.py) from the whole `signoff run` of 2026-12-24 and, for the rows that the configuration sets at other corners, `signoff sim --corner tt` runs of their benches.
+The table was typed out by `make results` (scripts/results_table.py) from the whole `signoff run` of 2026-12-25 and, for the rows that the configuration sets at other corners, `signoff sim --corner tt` runs of their benches.
 <!-- end of results table -->
 
 Rows that are still missed are listed with their figures in signoff/pending, and no release is cut while one stands there.
+
+## Layout
+
+layout/draw.py draws the four blocks of the core that set its matching and its loop, with klayout.db, into build/gds (never committed). Each has its own sign-off configuration of kind analog, with DRC in the kit's KLayout and Magic decks, LVS by Magic and Netgen, and one row on a bench that holds only that block. Every bench of signoff/talon_rail.toml simulates these four from their extraction (Magic, capacitance only), and the other blocks from their schematics.
+
+| cell | picture | size (um) | drawn as | own row, extracted figure at its worst corner |
+|---|---|---|---|---|
+| ea | ![ea](doc/layout/ea.png) | 44.5 x 43.2 | input pair as A B B A over B A A B with dummy poly at the ends, split tails on separate diffusions, Cf on the met3-met4 MIM | ea_open_loop_gain, 53.5 dB at ff_hot (at least 52) |
+| trim_dac | ![trim_dac](doc/layout/trim_dac.png) | 26.6 x 32.9 | 31 units in a 3 x 11 array inside a ring of dummies, point-symmetric so every bit's centroid is the centre | trim_dac_monotonic, 0.89 of a mean step at ss_cold (at least 0.5) |
+| pass_device | ![pass_device](doc/layout/pass_device.png) | 70.0 x 23.6 | 250 fingers of 10 um in two rows, gate bars at both ends of every finger joined by trunks at both ends, met2 rails 4 um wide for 10 mA at 85 C | full_load_current, 11.1 mA at ss_cold with 0.3 V dropout (at least 10) |
+| rzcz | ![rzcz](doc/layout/rzcz.png) | 114.6 x 137.2 | Rz in three straight segments joined on met1, Cz as four MIM units on one met3 plate | cz_at_gate, 24.7 pF at ff_hot (at least 20) |
+
+The figures are from `signoff run signoff/CELL.toml` on 2026-12-25. `make pictures` renders the pictures with layout/render.py.
 
 ## Getting started
 
@@ -68,6 +82,8 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 |---|---|
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), and `make pictures` renders the drawn cells.
 
 `signoff` judges what the project builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, and `make test` passes on it.
 
@@ -97,6 +113,7 @@ While en is low the pass gate is held at vin, ea's inputs are both at vref and t
 |---|---|
 | doc/design_review.rst | faults found in the plan, their fixes and the rows that cover them |
 | doc/loop_sizing.md | sizes of the regulation loop and every sizing tried, with figures |
+| doc/corners.md | the corner crossings run outside CI, and what was done where a row was missed |
 | doc/logic.md | calibration logic, its testbench and its flow |
 | doc/notes/ | design failures met on the way, with cause and fix |
 
@@ -109,6 +126,8 @@ While en is low the pass gate is held at vin, ea's inputs are both at vref and t
 | tb/ | the logic's self-checking testbench and reset test |
 | flow/ | the OpenROAD flow of sar_cal on sky130hd |
 | benches/ | ngspice decks of every row |
+| layout/ | draw.py, which draws ea, trim_dac, pass_device and rzcz, and render.py for their pictures |
+| corners/ | the configuration of the corner crossings |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
-| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug |
+| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: two in the logic, one in a schematic cell (the mux's body tie) and one in the layout (a link between Rz's segments) |
 | scripts/ | set-up, the test command and the results table |

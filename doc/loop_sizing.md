@@ -1,6 +1,6 @@
 # Regulation loop sizing
 
-The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, with a series Rz-Cz network from the pass gate to vin. The feedback divider returns 0.75 of vout to ea's non-inverting input, and a bleeder mirrored from ibias sets the pass device's least current. All figures below are from the schematic.
+The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, with a series Rz-Cz network from the pass gate to vin. The feedback divider returns 0.75 of vout to ea's non-inverting input, and a bleeder mirrored from ibias sets the pass device's least current. Every sizing run below is on the schematic, and the last section gives the chosen sizes on the extracted core.
 
 ## Sizes
 
@@ -8,14 +8,15 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, wi
 |---|---|---|---|
 | ea | input pair | nfet_01v8_lvt 20/1 a side | weak inversion keeps the source node high, so the tail keeps 121 mV of headroom at ss_cold |
 | ea | tail | two nfet_01v8 5.2/2, 12.4 uA each | mirrored from the 1/2 bias diode |
-| ea | Rdeg | res_high_po 0.35 x 11 um, about 10 kOhm | sets gm_ea to 0.088 mS at tt without DC current |
+| ea | Rdeg | res_high_po 0.35 x 8 um, about 7.4 kOhm | sets gm_ea without DC current; shorter than the first cut's 11 um since Cf gave back the phase margin |
+| ea | Cf | cap_mim_m3_1 16 x 16 um, 0.5 pF, fold_b to vout | drives the gate during a fast output error with no quiescent current |
 | ea | folding sources | pfet_01v8 80/1, about 22 uA each | low Vdsat, bias line 0.34 V above ground at ss_cold |
 | ea | PMOS cascodes | pfet_01v8 80/0.5 | the replica under Rcp (2 uA, 150 mV) sets the sources' Vds |
 | ea | NMOS mirror | nfet_01v8 8/2 under 8/0.5 cascodes | Rcn (150 mV) sets the load devices' Vds |
-| ea | trim unit bias | pfet_01v8 0.42/2 into eight 0.5/4 units | Iu of about 33 nA at tt, LSB 2 Iu / gm_ea = 0.75 mV |
+| ea | trim unit bias | pfet_01v8 1.0/2 into eight 0.5/4 units | LSB 2 Iu / gm_ea near 0.8 mV at ss_hot, four sigma of offset within range (notes/cal-dac-range-samples.md) |
 | pass_device | ten groups | pfet_01v8 250/0.15, 2.5 mm | gate at 10 mA and ss_cold is 0.45 V |
-| rzcz | Rz | res_high_po 1.41 x 40 um, about 9.2 kOhm | ea's current moves the gate through Rz during a step |
-| rzcz | Cz | four cap_mim_m3_1 50 x 55 um, 22 pF | twelve times the no-load gate capacitance |
+| rzcz | Rz | res_high_po 1.41 x 55 um, about 12.7 kOhm | ea's current moves the gate through Rz during a step |
+| rzcz | Cz | four cap_mim_m3_1 50 x 66 um, 26.5 pF | over eleven times the no-load gate capacitance with the drawn gate wiring |
 | divider | four units and two dummies | res_high_po 2.85 x 215 um, about 25 kOhm | 12 uA, 620 um2 a unit |
 | divider | Cff across the top unit | cap_mim_m3_1 16 x 16 um, 0.5 pF | cancels the tap pole against the mux and ea's input |
 | bleeder | sink | nfet_01v8 18/2, 48 uA at tt | least pass current near 60 uA with the divider |
@@ -162,9 +163,28 @@ With Cf in place the pass device's channel length was tried again against gate_h
 
 A longer channel cuts the leakage that holds the no-load gate near 1.77 V at ff_hot, but it raises the gate capacitance, which Cz must follow, and the larger Cz brings back the overshoot at ff_hot and costs 4 to 6 degrees at 1 mA and ss_cold. No length between 0.15 and 0.18 um meets both gate margins, and every one that helps the high margin breaks the gate low margin or the load step. The pass device stays at 10 x 250/0.15, and gate_high_margin and regulates_load_range stay open after these three attempts and the four of the first cut.
 
-## Results
+## Results on the extracted core
 
-Figures of the chosen sizes (Rz 40, Rdeg 11, bleeder 18, Cff 0.5 pF) from `signoff sim` on the schematic. The calibrate figures are at tt without mismatch.
+Figures of the chosen sizes (Cf 16 um, Rdeg 8 um, Rz 55 um, Cz units 50 x 66 um, pass device 10 x 250/0.15) from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25, with ea, trim_dac, pass_device and rzcz simulated from their extracted layouts and the other blocks from their schematics.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| loop pm_deg at 0, 0.1, 1, 10 mA | 69.1, 66.5, 55.6, 65.8 | 68.3, 60.2, 49.0, 56.8 | 69.3, 66.7, 53.9, 63.5 | 71.2, 73.3, 64.9, 80.7 | at least 40 |
+| loadstep undershoot_mv | 136.9 | 108.8 | 169.3 | 177.4 | at most 250 |
+| loadstep overshoot_mv | 180.0 | 147.8 | 216.0 | 228.4 | at most 250 |
+| cz_ratio cz_over_cg | 13.4 | 14.9 | 15.6 | 11.7 | at least 10 |
+| noise noise_uvrms | 67.6 | 69.0 | 71.4 | 63.9 | at most 60 (stretch) |
+| psr psr_db | 59.6 | 63.4 | 58.3 | 50.9 | at least 40 (stretch) |
+| calibrate inrush_ma | 9.8 | 7.3 | 7.5 | 11.3 | none (stretch) |
+| calibrate vout_error_mv, no load | 1.14 | 0.48 | 0.98 | 10.90 | at most 8 |
+| swing gate_low_margin_mv | | 117.3 | | | at least 100 at ss_cold |
+| swing gate_high_margin_mv | | | | -142.5 | at least 50 at ff_hot |
+
+The phase margin, Cz ratio and both load-step rows are met at every corner on the extracted core. The layout moved the worst phase margin from 45.1 to 49.0 degrees (ss_cold, 1 mA), because the extracted Cz is about 1 pF larger (layout-rzcz-cz-low-corner.md). The overshoot at ff_hot (228.4 mV) stays 3 mV over the 225 mV aimed at before layout and 22 mV inside the row's limit. gate_high_margin and regulates_load_range at ff_hot stay open, as recorded above.
+
+## Results of the first cut
+
+Figures of the first cut's sizes (Rz 40, Rdeg 11, bleeder 18, Cff 0.5 pF, no Cf) from `signoff sim` on the schematic. The calibrate figures are at tt without mismatch.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
