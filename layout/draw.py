@@ -99,24 +99,25 @@ MOS_KINDS = {
 }
 
 
+def stretch(low, high, least):
+    if high - low >= least:
+        return low, high
+    middle = (low + high) / 2
+    return snap(middle - least / 2), snap(middle + least / 2)
+
+
 def sd_column(cell, x, bottom, top):
     licons = cut_centres(bottom + DIFF_AROUND_CUT, top - DIFF_AROUND_CUT, CUT, LICON_PITCH)
     for y in licons:
         box(cell, "licon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
     # stretch li and met1 to their minimum areas
-    li_bottom = licons[0] - CUT / 2 - 0.08
-    li_top = licons[-1] + CUT / 2 + 0.08
-    if li_top - li_bottom < 0.34:
-        li_bottom, li_top = snap((li_bottom + li_top) / 2 - 0.17), snap((li_bottom + li_top) / 2 + 0.17)
+    li_bottom, li_top = stretch(licons[0] - CUT / 2 - 0.08, licons[-1] + CUT / 2 + 0.08, 0.34)
     box(cell, "li", x - CUT / 2, li_bottom, x + CUT / 2, li_top)
     mcons = cut_centres(li_bottom, li_top, CUT, MCON_PITCH)
     for y in mcons:
         box(cell, "mcon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    metal_bottom = mcons[0] - CUT / 2 - 0.06
-    metal_top = mcons[-1] + CUT / 2 + 0.06
-    if metal_top - metal_bottom < 0.33:
-        metal_bottom, metal_top = snap((metal_bottom + metal_top) / 2 - 0.165), snap((metal_bottom + metal_top) / 2 + 0.165)
+    metal_bottom, metal_top = stretch(mcons[0] - CUT / 2 - 0.06, mcons[-1] + CUT / 2 + 0.06, 0.33)
     box(cell, "met1", x - SD_METAL_WIDTH / 2, metal_bottom, x + SD_METAL_WIDTH / 2, metal_top)
     return (li_bottom, li_top), (metal_bottom, metal_top)
 
@@ -131,10 +132,7 @@ def gate_bar(cell, centres, cut_bottom):
     box(cell, "li", left - 0.08, cut_bottom, right + 0.08, cut_bottom + CUT)
 
     # stretch met1 to its minimum area
-    metal_left, metal_right = left - 0.06, right + 0.06
-    if metal_right - metal_left < 0.37:
-        middle = (metal_left + metal_right) / 2
-        metal_left, metal_right = snap(middle - 0.185), snap(middle + 0.185)
+    metal_left, metal_right = stretch(left - 0.06, right + 0.06, 0.37)
     metal = (metal_left, cut_bottom - 0.03, metal_right, cut_bottom + CUT + 0.03)
     box(cell, "met1", *metal)
     return metal
