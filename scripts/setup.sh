@@ -22,4 +22,5 @@ done
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice's ivlng.so for d_cosim is missing" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: sky130A is missing under PDK_ROOT" >&2; exit 1; }
 [ -d "${FLOW_HOME:-/opt/orfs/flow}/platforms/sky130hd" ] || { echo "setup: OpenROAD-flow-scripts is missing under FLOW_HOME" >&2; exit 1; }
+"${PYTHON_EXE:-/opt/eda/bin/python}" -c "import klayout.db, klayout.lay" 2>/dev/null || { echo "setup: the klayout module is missing from PYTHON_EXE; layout/draw.py needs it" >&2; exit 1; }
 echo "setup: tools present"
