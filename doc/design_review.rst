@@ -130,7 +130,7 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
    * - DR18
      - The kit's KLayout device generators import gdsfactory, which is not installed, so a layout built on them stops at its first transistor.
      - moderate
-     - ``layout/draw.py`` draws every device kind from its layers, and each kind was extracted on a one-device cell with ``signoff extract`` before the arrays were drawn.
+     - ``layout/draw.py`` draws every device kind from its layers. The nfet, pfet and MIM kinds were extracted on one-device cells with ``signoff extract`` before their arrays were drawn, and every kind, the lvt nfet and res_high_po too, is matched by LVS in the cell that holds it.
      - ``drc`` and ``lvs`` of each drawn cell in its own configuration
    * - DR19
      - A layout fault that places the input pair as A A B B changes no net, size or simulated figure, so LVS matches and no row moves.
