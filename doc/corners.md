@@ -28,15 +28,15 @@ The run of 2026-12-25 (`make crossings`, `signoff sim` on 4 cores, 59 minutes) s
 | load_step_undershoot | at most 250 mV | 112.3 | 181.7 | 115.9 | 114.4 | 174.9 | 179.2 |
 | load_step_overshoot | at most 250 mV | 150.7 | 226.6 | 146.2 | 145 | 228.8 | 235.1 |
 | regulates_load_range | at most 8 mV | 0.701 | 2.328 | 0.368 | 0.732 | 2.392 | **10.95** |
-| inrush_current | no limit mA | 11.22 | 8.637 | 7.801 | 11.23 | 8.634 | 12.14 |
+| inrush_current | none (mA) | 11.22 | 8.637 | 7.801 | 11.23 | 8.634 | 12.14 |
 | tail_headroom | at least 50 mV | 124.8 | 187.5 | 121.4 | 125.1 | 187.2 | 192.3 |
 | cascode_headroom | at least 50 mV | 112.3 | **15.55** | 73.23 | 74.27 | **-26.11** | **-89.33** |
-| ea_slew_current | no limit uA | 9.567 | 8.503 | 10.82 | 11.03 | 7.032 | 6.198 |
-| dac_range | at most 1  | 0.3438 | 0.4029 | 0.3649 | 0.3457 | 0.335 | 0.327 |
-| dac_range_sigma | at most 0.25  | 0.141 | 0.1663 | 0.1704 | 0.1524 | 0.1534 | 0.1469 |
-| cz_over_gate_cap | at least 10  | 15.02 | 11.86 | 11.93 | 11.98 | 14.86 | 14.71 |
+| ea_slew_current | none (uA) | 9.567 | 8.503 | 10.82 | 11.03 | 7.032 | 6.198 |
+| dac_range | at most 1 | 0.3438 | 0.4029 | 0.3649 | 0.3457 | 0.335 | 0.327 |
+| dac_range_sigma | sigma at most 0.25 | 0.141 | 0.1663 | 0.1704 | 0.1524 | 0.1534 | 0.1469 |
+| cz_over_gate_cap | at least 10 | 15.02 | 11.86 | 11.93 | 11.98 | 14.86 | 14.71 |
 | mux_on_resistance | at most 5000 Ohm | 294.9 | 1319 | 4346 | 294.9 | 1319 | 346.5 |
-| comparator_resolves | at least 1  | 1 | 1 | 1 | 1 | 1 | 1 |
+| comparator_resolves | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | comparator_decision_time | at most 250 ns | 1.359 | 1.735 | 4.804 | 1.359 | 1.735 | 0.9242 |
 | gate_low_margin | at least 100 mV | 407.8 | 410.7 | 156 | 441.5 | 385.3 | 878.1 |
 | gate_high_margin | at least 50 mV | 339.1 | **-45.01** | 434.9 | 374.9 | **-97.88** | **-200.7** |
