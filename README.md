@@ -67,8 +67,8 @@ layout/draw.py draws the four blocks of the core that set its matching and its l
 
 | cell | picture | size (um) | drawn as | own row, extracted figure at its worst corner |
 |---|---|---|---|---|
-| ea | ![ea](doc/layout/ea.png) | 44.5 x 43.2 | input pair as A B B A over B A A B with dummy poly at the ends, split tails on separate diffusions, Cf on the met3-met4 MIM | ea_open_loop_gain, 53.5 dB at ff_hot (at least 52) |
-| trim_dac | ![trim_dac](doc/layout/trim_dac.png) | 26.6 x 32.9 | 31 units in a 3 x 11 array inside a ring of dummies, point-symmetric so every bit's centroid is the centre | trim_dac_monotonic, 0.89 of a mean step at ss_cold (at least 0.5) |
+| ea | ![ea](doc/layout/ea.png) | 44.5 x 43.2 | input pair as A B B A over B A A B with dummy poly at the ends, split tails on separate diffusions, Cf on the met3-met4 MIM | ea_open_loop_gain, 53.7 dB at ff_hot (at least 52) |
+| trim_dac | ![trim_dac](doc/layout/trim_dac.png) | 26.6 x 32.9 | 31 units in a 3 x 11 array inside a ring of dummies, point-symmetric so every bit's centroid is the centre | trim_dac_monotonic, 0.90 of a mean step at ss_cold (at least 0.5) |
 | pass_device | ![pass_device](doc/layout/pass_device.png) | 70.0 x 23.6 | 250 fingers of 10 um in two rows, gate bars at both ends of every finger joined by trunks at both ends, met2 rails 4 um wide for 10 mA at 85 C | full_load_current, 11.1 mA at ss_cold with 0.3 V dropout (at least 10) |
 | rzcz | ![rzcz](doc/layout/rzcz.png) | 114.6 x 137.2 | Rz in three straight segments joined on met1, Cz as four MIM units on one met3 plate | cz_at_gate, 24.7 pF at ff_hot (at least 20) |
 

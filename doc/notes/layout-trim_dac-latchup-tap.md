@@ -14,4 +14,4 @@ The tap is now a closed ring around the array, still the cell's only substrate t
 
 ## Steps under mismatch
 
-The row trim_dac_monotonic is judged without mismatch, at every corner, where the drawn array reads 0.89 to 0.92 of a mean step at its smallest step (the carry from code 15 to 16). A run with 16 mismatch samples of the extracted cell at tt (`signoff sim signoff/trim_dac.toml trim_dac_steps --corner tt --samples 16`) read 0.40 to 0.95, with one sample under 0.5 and every sample monotonic. The unit's mismatch (W = 0.5, L = 4) sets that spread, not the placement. The calibration's effect of the spread on the output is covered by the dac_range and output_error rows, which run with mismatch samples.
+The row trim_dac_monotonic is judged without mismatch, at every corner, where the drawn array reads 0.90 to 0.92 of a mean step with the bench's bias diode fed 0.32 uA, ea's dac_bias current at tt (`signoff run signoff/trim_dac.toml`) at its smallest step (the carry from code 15 to 16). A run with 16 mismatch samples of the extracted cell at tt, taken while the feed was still 0.264 uA, (`signoff sim signoff/trim_dac.toml trim_dac_steps --corner tt --samples 16`) read 0.40 to 0.95, with one sample under 0.5 and every sample monotonic. The unit's mismatch (W = 0.5, L = 4) sets that spread, not the placement. The calibration's effect of the spread on the output is covered by the dac_range and output_error rows, which run with mismatch samples.
