@@ -41,7 +41,8 @@ tran 5n 45u
 * output and supply current over the last 5 us
 meas tran vout_mean avg v(vout) from=40u to=45u
 meas tran supply_mean avg vin#branch from=40u to=45u
-let vout_error_mv = abs(vout_mean - 1.2) * 1000
+let vout_offset_mv = (vout_mean - 1.2) * 1000
+let vout_error_mv = abs(vout_offset_mv)
 let iq_ua = -supply_mean * 1e6
 
 * time of ready, 1 s where it never rises
@@ -70,6 +71,6 @@ let inrush_ma = vecmax(-vin#branch * after_cal) * 1000
 * code held after calibration
 let trim_code = 16 * (v(trim4)[length(time) - 1] gt level) + 8 * (v(trim3)[length(time) - 1] gt level) + 4 * (v(trim2)[length(time) - 1] gt level) + 2 * (v(trim1)[length(time) - 1] gt level) + (v(trim0)[length(time) - 1] gt level)
 
-print vout_error_mv settle_us iq_ua trim_code vout_at_ready_mv inrush_ma
+print vout_error_mv vout_offset_mv settle_us iq_ua trim_code vout_at_ready_mv inrush_ma
 .endc
 .end
