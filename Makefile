@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gds pictures calibrate test check results crossings pending clean
+.PHONY: all setup gds pictures calibrate test check results datasheet-plots model-stats crossings pending clean
 
 all: cosim gds
 
@@ -38,6 +38,16 @@ TT_BENCHES := loadreg ea_bias mux swing drift dac_range
 results:
 	signoff sim signoff/talon_rail.toml -D worker=_tt $(TT_BENCHES) --corner tt -j $(JOBS)
 	RESULTS_README=1 /usr/bin/python3 scripts/results_table.py build/signoff/talon_rail "build/signoff/talon_rail_tt.sim.$(subst $(space),+,$(TT_BENCHES))"
+
+# Datasheet plots, committed: the curves that the benches wrote in the last whole `signoff run`
+DATASHEET_RUN ?= build/signoff/talon_rail
+datasheet-plots:
+	/usr/bin/python3 scripts/plot_datasheet.py $(DATASHEET_RUN) doc/datasheet
+
+# Model over many seeds at tt and ff_hot, outside CI: block runs only, results in doc/model-stats.md
+model-stats: setup all
+	signoff sim corners/model_stats.toml -D worker=_stats model_blocks --corner tt,ff_hot -j $(JOBS) --out build/model_stats | tee build/model_stats.log
+	/usr/bin/python3 scripts/model_stats.py build/model_stats doc/model-stats.md doc/datasheet/output_error.png
 
 # Corner crossings, outside CI: each block's shortest bench once at every crossing of corners/crossings.toml
 CROSSINGS := ss_cold_1v95,ff_hot_1v5,ss_cold_rc_low_1v5,ss_cold_rc_low_1v95,ff_hot_rc_high_1v5,ff_hot_rc_high_1v95

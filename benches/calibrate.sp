@@ -35,6 +35,7 @@ xdut vin 0 vout vref ibias clk en ready trim4 trim3 trim2 trim1 trim0 talon_ldo
 rload vout 0 {1.2/max(iload, 1e-15)}
 
 .control
+set num_threads=1
 save v(vout) v(ready) v(xdut.cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch
 tran 5n 45u
 
@@ -72,5 +73,21 @@ let inrush_ma = vecmax(-vin#branch * after_cal) * 1000
 let trim_code = 16 * (v(trim4)[length(time) - 1] gt level) + 8 * (v(trim3)[length(time) - 1] gt level) + 4 * (v(trim2)[length(time) - 1] gt level) + 2 * (v(trim1)[length(time) - 1] gt level) + (v(trim0)[length(time) - 1] gt level)
 
 print vout_error_mv vout_offset_mv settle_us iq_ua trim_code vout_at_ready_mv inrush_ma
+
+* write the start-up waveform for the datasheet
+* The run's own time steps would make a file of megabytes, so the curves are interpolated onto
+* a 20 ns grid in a plot of their own, after every figure is printed. The supply spike at the fall
+* of cal, which inrush_ma reads and which lasts well under 1 ns, is therefore not in the file.
+set waveform = $curplot
+setplot new
+let time = 20e-9 * vector(2251)
+setscale time
+let vout = interpolate({$waveform}.v(vout))
+let ready = interpolate({$waveform}.v(ready))
+let cal = interpolate({$waveform}.v(xdut.cal))
+let supply_current = -interpolate({$waveform}.vin#branch)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt vout ready cal supply_current
 .endc
 .end

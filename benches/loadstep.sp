@@ -38,7 +38,8 @@ xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 
 iload_step vout 0 pwl(0 0.1m 10u 0.1m 11u 10m 30u 10m 31u 0.1m)
 
 .control
-save vout
+set num_threads=1
+save vout @iload_step[current]
 tran 5n 50u
 
 * output just before each step
@@ -60,6 +61,17 @@ echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "vout_light_v = $&before_rise"
 echo "vout_heavy_v = $&before_fall"
+
+* write the load step waveform on a 20 ns grid
+set waveform = $curplot
+setplot new
+let time = 20e-9 * vector(2501)
+setscale time
+let vout = interpolate({$waveform}.v(vout))
+let load_current = interpolate({$waveform}.@iload_step[current])
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_wave.txt vout load_current
 .endc
 
 .end

@@ -42,6 +42,7 @@ vinj gate drive dc 0 ac 0
 iinj 0 drive dc 0 ac 0
 
 .control
+set num_threads=1
 save vout drive gate i(vinj)
 op
 print v(vout)
@@ -70,6 +71,13 @@ let dc_gain_db = db(tmag[0])
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
+
+* write the loop gain curve
+let gain_db = db(tmag)
+let phase_deg = tph
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 
 .end

@@ -39,11 +39,17 @@ iload_dc vout 0 dc 1m
 .nodeset v(vout)=1.2 v(fb_tap)=0.9
 
 .control
+set num_threads=1
 noise v(vout) vref_in dec 20 10 100k
 setplot noise2
 let noise_uvrms = 1e6*onoise_total
 echo "noise_uvrms = $&noise_uvrms"
 
+* write the output noise density
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 
 .end

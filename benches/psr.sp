@@ -36,12 +36,19 @@ xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 
 iload_dc vout 0 dc 1m
 
 .control
+set num_threads=1
 save vout
 op
 ac dec 20 10 100meg
 meas ac vout_db_1k find vdb(vout) at=1k
 let psr_db = -vout_db_1k
 echo "psr_db = $&psr_db"
+
+* write the rejection curve
+let rejection_db = -vdb(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata psr_curve.txt rejection_db
 .endc
 
 .end

@@ -17,13 +17,15 @@ asar [clk_d en_d cmp_d] [cal_n_d cmp_clk_d ready_d trim4_n_d trim3_d trim2_d tri
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_cal.vvp"]
 
 * logic outputs, swinging to the supply
-* cal and trim4 arrive inverted and leave through inverting bridges, so the
-* operating point, solved before the logic first reports, is the reset state.
-asar_out [cmp_clk_d ready_d trim3_d trim2_d trim1_d trim0_d]
-+ [cmp_clk ready trim3 trim2 trim1 trim0] sar_out
-asar_out_n [cal_n_d trim4_n_d] [cal trim4] sar_out_n
+* cal and trim4 arrive inverted and are inverted back in the event domain, so the operating
+* point, solved before the logic first reports, is the reset state. A bridge with out_low
+* above out_high would do the same but switches in femtoseconds, whatever its t_fall.
+asar_cal_n cal_n_d cal_d sar_inverter
+asar_trim4_n trim4_n_d trim4_d sar_inverter
+.model sar_inverter d_inverter rise_delay=1p fall_delay=1p
+asar_out [cal_d cmp_clk_d ready_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [cal cmp_clk ready trim4 trim3 trim2 trim1 trim0] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model sar_out_n dac_bridge out_low={vdd} out_high=0 t_rise=2n t_fall=2n
 
 * estimated wire loads
 cw_cal cal vss 5f

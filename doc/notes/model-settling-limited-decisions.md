@@ -1,0 +1,7 @@
+# Search decisions limited by ea's settling
+
+The model replays the search on ea's DC input offset at the comparator's trip level. At 2 of the 16 seeds of `signoff sim signoff/talon_rail.toml model --corner tt,ss_cold,ss_hot,ff_hot` (2026-12-25) the whole circuit ended one code away from the model. At ss_cold sample 2 the model cleared trial code 11, whose trip offset was -104 uV, and ended on 10; the circuit kept 11. At ss_hot sample 1 the model ended on 13 and the circuit on 12. The output errors still agree within 1.06 mV, one output LSB, so model_agreement holds, while model_code_agreement misses.
+
+The cause is the time that the search allows. The logic strobes 1.5 us after it changes the code, and with its input shorted ea's output starts from wherever the last trial left it, often a rail. Near balance the drive is small: 104 uV at a unity-gain frequency of 82 MHz (an AC analysis at the trip level, ss_cold sample 2) moves the output about 0.05 V/us, against the 0.55 V from the low rail to the trip level. So a decision within a few hundred microvolts of balance follows ea's history as well as its offset, and the band of the comparator's 1 mV resolution (about 0.4 uV at ea's input) does not hold it.
+
+Attempt 1 replayed the search with ea's output as one pole within its rails, from the unity-gain frequency, the gain at the trip level and the rails read in the search's configuration. At ss_cold sample 2 it predicted that the output from the low rail reached 0.681 V at the strobe of code 12, 94 mV short of the trip level, and ended on 12, where the circuit, whose output did cross, ended on 11. The folded cascode recovers from its rail faster than one pole predicts, so the attempt was not kept. A replay of the settling needs a measured large-signal step of ea in the search's configuration, or a band that widens with the distance the output must travel.
