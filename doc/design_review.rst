@@ -45,8 +45,8 @@ The plan was read against the specification by readers who had no part in it. Ea
    * - DR7
      - Comparing the model on nominal runs alone cannot catch a wrong model, because the error after calibration is then only 0.3 to 1 mV.
      - serious
-     - The model is compared seed by seed on four mismatch seeds at every corner, on the signed error and the chosen code, with ldo_core instantiated first so a seed draws the same devices in every deck.
-     - ``model_agreement`` (not built yet, listed in ``signoff/pending``)
+     - The model is compared seed by seed on four mismatch seeds at every corner, on the signed error and the chosen code, with ldo_core instantiated first so a seed draws the same devices in every deck. The model bench fails when ldo_core held at the circuit's code differs from the whole circuit by more than 0.3 mV (at most 0.0005 mV in the whole run). A planted patch that makes the model's replay keep a bit on the wrong side (``tests/faults/model_keeps_bit_on_high.patch``) is applied to a copy by ``tests/test_model.py``, and the known-offset test then gives another code.
+     - ``model_agreement`` at four seeds at every corner (met, 1.06 mV worst); own row ``model_code_agreement`` (missed at 2 of 16 seeds, listed in ``signoff/pending``, doc/notes/model-settling-limited-decisions.md); ``test_sign_fault_is_caught_by_the_known_offset``
    * - DR8
      - Raising only the tail does not raise the amplifier's slew current, and a larger tail also raises gm_ea, which shrinks the LSB and costs phase margin at 1 mA.
      - moderate
@@ -115,7 +115,7 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
    * - DR15
      - When cal falls, ea's output sits near its low rail, so the pass gate is pulled far below its regulating level and the supply current peaks for about 130 ns.
      - moderate
-     - The peak is measured at every corner and given in the datasheet.
+     - The peak is measured at every corner and given in the datasheet. The first figures (7.3 to 11.3 mA) were a sub-nanosecond spike from bridges that returned cal with an instant edge. With cal on a bridge with 2 ns edges the peak reads 1.12 to 1.26 mA at 1 mA load (doc/notes/logic-inverting-bridge-edge.md).
      - ``calibrate`` prints ``inrush_ma``, the measured stretch row ``inrush_current``
    * - DR16
      - ea_bias read @m values of ea's devices, which are renumbered and split into fingers once ea is simulated from its extraction, so its headroom rows would lose their runs.
@@ -126,7 +126,7 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
      - The Rz fault patched ``spice/rzcz.spice``. Once rzcz is drawn, every bench simulates its extraction, which the patch does not touch, so the fault would no longer be caught.
      - serious
      - Circuit faults go into cells that stay schematic. The new circuit fault ties the feedback mux's lvt NMOS body to vss (the case of DR3), and the Rz fault moved into the layout.
-     - the faults check: ``mux_body_to_vss`` fails ``mux_on_resistance``
+     - the faults check: ``mux_body_to_vss`` fails ``mux_on_resistance``, and ``divider_dummy_in_string`` (a divider dummy wired into the string, so beta reads 0.8) fails ``model_output_error``
    * - DR18
      - The kit's KLayout device generators import gdsfactory, which is not installed, so a layout built on them stops at its first transistor.
      - moderate
@@ -137,3 +137,8 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
      - moderate
      - The layout fault is a slip in the links between Rz's three segments, which leaves Rz a third of its length. LVS refuses it, because resistor sizes must agree within 1 %.
      - the faults check of ``signoff/rzcz.toml``: ``rz_segment_link`` is caught by ``lvs``
+   * - DR20
+     - The model's finite-gain term vref / A, with A the loop's DC gain, is 0.04 to 0.09 mV, while the error that calibration leaves is the input that moves ea from the comparator's trip level to the regulated gate level, about 0.5 mV at 1 mA at ff_hot. With 1 mV allowed for a decision near balance, most of the 2 mV agreement would be spent.
+     - moderate
+     - The model reads ea's input offset at the gate level of the held-code ldo_core run, from operating points of the same ea at that code, and replays the search at the comparator's trip level. Where a decision lies within the comparator's resolution of balance it gives both codes. The model bench prints both offsets (``offset_at_gate_uv`` and ``offset_at_trip_uv``), whose difference is the term that a gain term would have stood in for.
+     - ``model_agreement`` at four seeds at every corner (met, 1.06 mV worst, whole run of 2026-12-25). In that run ea's offset at the gate level exceeds its offset at the trip level by up to 1.93 mV at ff_hot (sample 1, 2406 against 475 uV), 2.6 mV at the output, so the term is larger than the plan's estimate and is read, not estimated.

@@ -19,6 +19,13 @@ def summary(values):
     return statistics.fmean(values), statistics.stdev(values) if len(values) > 1 else 0.0, worst
 
 
+def at_an_end(runs):
+    """Seeds whose code is 0 or 31, where the trim range may not have covered the offset."""
+    return [f"- {corner} sample {run['sample']}: code {run['code_model']:.0f}, {run['error_untrimmed_mv']:+.2f} mV "
+            f"before trim and {run['error_signed_mv']:+.2f} mV after"
+            for corner in sorted(runs) for run in runs[corner] if run["code_model"] in (0, 31)]
+
+
 def collect(folder):
     """Figures of every sample's run, and the runs that gave none, by corner."""
     runs, failed = {}, {}
@@ -34,6 +41,7 @@ def collect(folder):
         except model.ModelInputError as error:
             failed.setdefault(match["corner"], []).append(f"sample {match['sample']}: {error}")
             continue
+        figures["sample"] = int(match["sample"])
         runs.setdefault(match["corner"], []).append(figures)
     if not runs:
         raise model.ModelInputError(f"{bench}: no run gave its figures")
@@ -63,6 +71,9 @@ def table(runs, failed, folder):
         else:
             cells = ["none", "none", "none", "none"]
         lines.append(f"| {corner} | {len(figures)} | {len(failed.get(corner, []))} | " + " | ".join(cells) + " |")
+    ends = at_an_end(runs)
+    if ends:
+        lines += ["", "## Codes at an end of the trim range", "", *ends]
     failures = [f"- {corner}, {line}" for corner in sorted(failed) for line in failed[corner]]
     if failures:
         lines += ["", "## Failed runs", "", *failures]

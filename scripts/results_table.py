@@ -33,7 +33,8 @@ def views():
     found = {}
     for bench in top.get("bench", []):
         if "deck" not in bench:
-            found[bench["name"]] = "none (logic)"
+            held = [name for name in drawn if name in bench.get("cell", [])]
+            found[bench["name"]] = ", ".join(held) if held else "none (logic)"
             continue
         deck = Path(bench["deck"]).read_text()
         held = [name for name in drawn if f"spice/{name}.spice" in deck]

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 # Debian packages the project's scripts and tests use
-packages=(make python3 python3-numpy python3-pytest python3-matplotlib iverilog)
+packages=(make patch python3 python3-numpy python3-pytest python3-matplotlib iverilog)
 missing=()
 for package in "${packages[@]}"; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing+=("$package")

@@ -2,6 +2,8 @@
 
 talon-rail is a capacitor-less 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C, and supplies 0 to 10 mA into 100 pF of on-chip decoupling with no off-chip capacitor. At every power-up it trims its error amplifier's offset by a successive-approximation search, so the output lands within 8 mV of 1.2 V.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, operating conditions, the power-up rule, results, the output error before and after trim, and the main curves.
+
 A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz network from the pass gate to vin puts a zero near the output pole at light load, and at heavy load the pass device's own gate capacitance moves the Rz pole onto that zero (self-compensation, after "Self Compensating ON Chip LDO Voltage Regulator in 180nm", Section II). A 5-bit current DAC steers current between ea's folding nodes, and a clocked StrongARM comparator tells the calibration logic which side of mid-supply ea's open-loop output sits.
 
 ```
@@ -31,7 +33,7 @@ Every figure below is from `signoff` with the kit's models. The four drawn block
 | Output at 10 mA against its value at 1 mA | at most 1 % | 0.01453 | 0.0084371 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 136.9 | 177.35 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180 | 228.35 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
-| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV |  |  |  | not measured | none |
+| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0005138 to 0.0009473 (4 samples) | 1.0605 | ss_hot sample 1 | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.36 | ss_hot | missed on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
 | Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.63 | 50.934 | ff_hot | met on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
 | Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
@@ -39,7 +41,9 @@ Every figure below is from `signoff` with the kit's models. The four drawn block
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.15 | 0.15 | tt | met | none (logic) |
 | Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
 | Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.137, 0.742 | 10.895 | ff_hot iload=0.0 | missed on the schematic | ea, pass_device, rzcz, trim_dac |
-| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 9.813 | 9.8125 | tt | measured on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
+| The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 0 | ss_cold sample 2 | missed on the schematic | ea, pass_device, rzcz, trim_dac |
+| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9197 | 0.91971 | tt | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.152 | 1.1521 | tt | measured on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
 | Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 155 | 119.56 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 89.87 | 108.29 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.345 | 9.3448 | tt | measured on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
@@ -83,7 +87,7 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
+Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 64 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 
 `signoff` judges what the project builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, and `make test` passes on it.
 
@@ -111,6 +115,8 @@ While en is low the pass gate is held at vin, ea's inputs are both at vref and t
 
 | document | contents |
 |---|---|
+| doc/datasheet.md | the user guide: ports, operating conditions, power-up rule, results, output error before and after trim, curves |
+| doc/model-stats.md | the model over many seeds at tt and ff_hot, before and after trim |
 | doc/design_review.rst | faults found in the plan, their fixes and the rows that cover them |
 | doc/loop_sizing.md | sizes of the regulation loop and every sizing tried, with figures |
 | doc/corners.md | the corner crossings run outside CI, and what was done where a row was missed |
@@ -129,5 +135,7 @@ While en is low the pass gate is held at vin, ea's inputs are both at vref and t
 | layout/ | draw.py, which draws ea, trim_dac, pass_device and rzcz, and render.py for their pictures |
 | corners/ | the configuration of the corner crossings |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
-| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: two in the logic, one in a schematic cell (the mux's body tie) and one in the layout (a link between Rz's segments) |
-| scripts/ | set-up, the test command and the results table |
+| model/ | talon_model.py, the model of the output error against trim code, and model_bench.py, the model bench that runs it against the whole circuit |
+| tests/ | pytest tests of the model's and the scripts' measurement code, with their cases in tests/cases/ |
+| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: two in the logic, two in schematic cells (the mux's body tie and a divider dummy wired into the string), one in the layout (a link between Rz's segments) and one in the model's replay, applied by a test |
+| scripts/ | set-up, the test command, the results table, the model statistics and the datasheet's plots |

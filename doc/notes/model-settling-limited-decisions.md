@@ -4,4 +4,8 @@ The model replays the search on ea's DC input offset at the comparator's trip le
 
 The cause is the time that the search allows. The logic strobes 1.5 us after it changes the code, and with its input shorted ea's output starts from wherever the last trial left it, often a rail. Near balance the drive is small: 104 uV at a unity-gain frequency of 82 MHz (an AC analysis at the trip level, ss_cold sample 2) moves the output about 0.05 V/us, against the 0.55 V from the low rail to the trip level. So a decision within a few hundred microvolts of balance follows ea's history as well as its offset, and the band of the comparator's 1 mV resolution (about 0.4 uV at ea's input) does not hold it.
 
-Attempt 1 replayed the search with ea's output as one pole within its rails, from the unity-gain frequency, the gain at the trip level and the rails read in the search's configuration. At ss_cold sample 2 it predicted that the output from the low rail reached 0.681 V at the strobe of code 12, 94 mV short of the trip level, and ended on 12, where the circuit, whose output did cross, ended on 11. The folded cascode recovers from its rail faster than one pole predicts, so the attempt was not kept. A replay of the settling needs a measured large-signal step of ea in the search's configuration, or a band that widens with the distance the output must travel.
+Attempt 1 replayed the search with ea's output as one pole within its rails, from the unity-gain frequency, the gain at the trip level and the rails read in the search's configuration. At ss_cold sample 2 it predicted that the output from the low rail reached 0.681 V at the strobe of code 12, 94 mV short of the trip level, and ended on 12, where the circuit, whose output did cross, ended on 11. The folded cascode recovers from its rail faster than one pole predicts, so the attempt was not kept.
+
+Attempt 2 stopped the pole at ea's own output level with the input shorted at each code, read by an operating point, in place of rails common to all codes, and let a strobe go either way within the comparator's resolution plus 5 % of the distance the output had travelled since the code change. At ss_cold sample 2 it gave codes 12 or 11, and the circuit's 11. Over the whole `signoff run signoff/talon_rail.toml` made with it (2026-12-25) it missed at 4 of 16 seeds (tt samples 1 and 2, ss_cold sample 1 and ss_hot sample 4), each time ending one code short of a trial that the circuit's ea reached from the far side of the trip level in time. The one-pole settling is too slow for large steps and right only near balance, so the attempt was not kept and the model replays on ea's DC offset, which misses at 2 of 16 seeds.
+
+The next route is a transient block run of ea in the search's configuration under the replayed codes, read at each strobe against the comparator's trip level, which would carry ea's own large-signal settling.

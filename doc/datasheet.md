@@ -1,0 +1,112 @@
+# talon-rail datasheet
+
+talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed.
+
+The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, compensated by a series Rz-Cz network from the pass gate to vin. A 5-bit current DAC steers current between ea's folding nodes, and a StrongARM comparator tells the calibration logic (sar_cal) on which side of mid-supply ea's open-loop output sits. The README gives the block diagram.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vin | supply | 1.5 to 1.95 V |
+| vss | supply | ground |
+| vout | output | 1.2 V, 0 to 10 mA, with the 100 pF load on chip |
+| vref | input | 0.9 V reference, from a source of at most 1 kOhm |
+| ibias | input | 2 uA bias current into the pin |
+| clk | input | 2 MHz clock, rail to rail |
+| en | input | enable, active high; low resets the calibration logic and holds the pass gate at vin |
+| ready | output | high once calibration is done and vout is within 1 % of its final value |
+| trim4..trim0 | output | trim code found by the calibration, for test |
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| supply vin | 1.5 to 1.95 V |
+| temperature | -20 to 85 C |
+| load current | 0 to 10 mA |
+| load capacitance | 100 pF on chip |
+| reference | 0.9 V |
+| bias current | 2 uA |
+| clock | 2 MHz |
+
+## Power-up
+
+You must hold en low until vin is within its range, and again after every loss of supply. sar_cal has no power-on reset of its own and talon-rail has no brown-out detector, so a supply that dips and recovers while en is high leaves the logic and the trim code in an unknown state, possibly with a false ready. Drop en for at least one clock cycle to run the calibration again.
+
+While en is low the pass gate is pulled to vin, ea's inputs are both held at vref and the trim code is 16. After en rises and is synchronised, the search sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after en. The core must stay in reset until ready is high.
+
+When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. This inrush peaks at 1.12 to 1.26 mA at 1 mA load over the four corners (1.15 mA at tt, 1.26 mA at ss_cold) and at 0.53 mA with no load at tt. At 10 mA the supply current rises straight to its steady 10.12 mA at tt with no peak above it. The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted core.
+
+## Results
+
+Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (06:00 UTC), unless a row names another run. ea, trim_dac, pass_device and rzcz are simulated from their extracted layouts (Magic, capacitance only) and the divider, bleeder, comparator, mid_ref and cal_switches from their schematics, so the view of a transistor figure is "extracted core" throughout. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
+
+| parameter | conditions | figure | limit | where | view |
+|---|---|---|---|---|---|
+| output error after calibration | 1 mA, every corner, 8 seeds a corner | 4.35 mV worst, 0.035 to 1.16 mV at tt | at most 8 mV | ff_hot sample 7 | extracted core, whole circuit with logic |
+| output error after calibration | 1 mA, every corner without mismatch | 2.98 mV worst, 0.92 mV at tt | at most 8 mV | ff_hot | extracted core, whole circuit |
+| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.9 mV worst, 1.14 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted core, whole circuit, missed |
+| output within 1 % of final after en | every corner, 8 seeds at tt | 23.5 us | at most 40 us | every run | extracted core, whole circuit |
+| quiescent current after calibration | no load, tt | 116.0 uA | at most 120 uA | tt | extracted core, whole circuit |
+| quiescent current with the logic | no load, tt | 117.4 uA | at most 120 uA | tt | extracted core plus the routed logic's power report |
+| phase margin | 0, 0.1, 1 and 10 mA, every corner | 49.0 deg worst | at least 40 deg | ss_cold, 1 mA | extracted core, loop bench |
+| load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0084 % | at most 1 % | ss_cold | extracted core |
+| load step undershoot | 0.1 to 10 mA, 1 us edges | 177 mV worst, 137 mV at tt | at most 250 mV | ff_hot | extracted core |
+| load step overshoot | 10 to 0.1 mA, 1 us edges | 228 mV worst, 180 mV at tt | at most 250 mV | ff_hot | extracted core |
+| model against transistors | signed error after calibration, 4 seeds a corner | 1.06 mV worst | at most 2 mV | ss_hot sample 1 | model against the extracted core |
+| output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.4 uV worst, 67.6 uV at tt | at most 60 uV (stretch) | ss_hot | extracted core, missed |
+| supply rejection at 1 kHz | 1 mA | 50.9 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted core |
+| inrush when the loop closes | 1 mA | 1.26 mA worst, 1.15 mA at tt | none (stretch) | ss_cold | extracted core, whole circuit |
+| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 1.74 mV | at most 8 mV | ss_cold sample 9 | extracted core |
+| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.50 mV | at most 8 mV | ss_hot sample 15 | extracted core |
+
+The noise figure of a clocked circuit is an estimate: ngspice has no periodic noise analysis, so it comes from .noise of the core with the comparator's clock stopped, as it is after calibration. The README's results table lists every row of the sign-off, the project's own rows too.
+
+## Output error before and after trim
+
+Before trim, with the code held at 16, the output error is set by ea's input offset and the divider's mismatch. After trim it is the residue of one LSB of the trim DAC (about 0.8 mV at the output) plus the input that moves ea from the comparator's trip level to the pass gate's level, which is largest at ff_hot. The model gives both over many seeds, and the whole circuit checks it at the seeds that CI runs.
+
+| corner | seeds | view | before trim, mean / sigma / worst | after trim, mean / sigma / worst |
+|---|---|---|---|---|
+| tt | 64 | model, `make model-stats` of 2026-12-25 | -0.12 / 5.73 / +17.80 mV | +0.74 / 0.41 / +1.96 mV |
+| ff_hot | 64 | model, `make model-stats` of 2026-12-25 | +1.81 / 5.50 / +18.64 mV | +2.61 / 0.59 / +4.21 mV |
+| tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted core, whole circuit, whole run | not run | worst 4.35 mV (ff_hot sample 7) |
+
+At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 1.06 mV, and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. At 2 of those seeds the circuit's search ended one code away from the model's, so the two errors there differ by about one LSB (see Rows not met). Seed 20 needs code 31 at both corners, the end of the trim range, and still ends within 2.3 mV. doc/model-stats.md gives the table as its script writes it.
+
+The model (model/talon_model.py) computes the regulated output as vout = (vref + vos(code, vg)) / beta, with beta the divider's ratio with its mismatch and vos ea's input offset at a code with its output at the pass gate's level vg. It replays the five decisions of the search on ea's offset at the comparator's trip level, and takes every parameter from block runs of ldo_core at the same corner and seed.
+
+![Output error before and after trim](datasheet/output_error.png)
+
+## Rows not met
+
+Three rows are still missed and stand in signoff/pending. No release is cut while they do.
+
+| row | figure | limit | cause |
+|---|---|---|---|
+| gate_high_margin (own row, DR5) | -142.5 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. Seven sizings are recorded in doc/loop_sizing.md. |
+| regulates_load_range (own row) | 10.9 mV at ff_hot, no load | at most 8 mV | The same case: ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
+| model_code_agreement (own row, DR7) | missed at 2 of 16 seeds | the circuit's code among the model's | Near balance the search's decision is limited by ea's settling in the 1.5 us before the strobe, which the model's DC replay does not hold (doc/notes/model-settling-limited-decisions.md). The output errors still agree within 1.06 mV. |
+
+The stretch row on output noise (71.4 uV against 60 uV) is missed as well, and gates nothing.
+
+## Curves
+
+The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from the files that the benches wrote in the whole run above, and doc/datasheet/plots.md lists the run folder of each. All come from the extracted core.
+
+| curve | plot |
+|---|---|
+| calibration and start-up at tt | ![calibration](datasheet/calibrate_tt.png) |
+| load step 0.1 to 10 mA and back at tt | ![load step tt](datasheet/loadstep_tt.png) |
+| load step at ff_hot, the worst undershoot | ![load step ff_hot](datasheet/loadstep_ff_hot.png) |
+| loop gain and phase at 0, 0.1, 1 and 10 mA, tt | ![loop tt](datasheet/loop_tt.png) |
+| loop gain and phase at 0, 0.1, 1 and 10 mA, ss_cold | ![loop ss_cold](datasheet/loop_ss_cold.png) |
+| supply rejection at 1 mA | ![supply rejection](datasheet/psr.png) |
+| output noise density at 1 mA, tt | ![noise](datasheet/noise_tt.png) |
+
+The drawn core is shown below, one picture a cell, as layout/render.py draws it from build/gds.
+
+| ea | trim_dac | pass_device | rzcz |
+|---|---|---|---|
+| ![ea](layout/ea.png) | ![trim_dac](layout/trim_dac.png) | ![pass_device](layout/pass_device.png) | ![rzcz](layout/rzcz.png) |
