@@ -20,6 +20,11 @@ MOST_POINTS = 40
 COMPARATOR_BRACKET_V = (0.1, 0.3)
 COMPARATOR_HALVINGS = 9
 COMPARATOR_RESOLUTION_V = 1e-3
+
+# The logic holds each trial code four cycles of the 2 MHz clock and strobes at the third.
+TRIAL_S = 2e-6
+STROBE_S = 1.5e-6
+STEP = "5n"
 STROBE = "tran 10n 450n"
 
 NOISE = "noise v(vout) vref dec 20 10 100k"
@@ -116,6 +121,7 @@ class Search:
         self.mid = self.session.values("op", ["v(xcore.mid)"])[0]
         self.points = {}
         self.code = None
+        self.applied = None
         self.source = 0.9
 
     def output(self, source):
@@ -165,6 +171,35 @@ class Search:
         self.session.command(f"alter vinp dc = {source:.12g}")
         level, out = self.session.values(STROBE, ["v(xcore.ea_out)[0]", "v(cmp)[length(time)-1]"])
         return level, out > self.session.vdd / 2
+
+    def strobe(self, trials):
+        """ea's output at the strobe of the last trial code, in one transient of the search's
+        configuration that applies the trial codes in turn, with the comparator's clock held low."""
+        if self.applied is None or self.applied != trials[:-1]:
+            self.session.command("destroy all\ndelete all")
+            self.session.command("alter @vclk[pulse] = [ 0 0 1 1n 1n 1n 2 ]")
+            self.session.set_code(trials[0])
+            self.code = None
+            self.session.command("alter vinp dc = 0.9")
+            stop = (model.BITS - 1) * TRIAL_S + STROBE_S + 10e-9
+            self.session.command(f"stop when time = {STROBE_S:.9g}\ntran {STEP} {stop:.9g}")
+            self.applied = trials[:1]
+        while len(self.applied) < len(trials):
+            change = len(self.applied) * TRIAL_S
+            self.session.command(f"stop when time = {change:.9g}\nresume")
+            self.session.set_code(trials[len(self.applied)])
+            self.session.command(f"stop when time = {change + STROBE_S:.9g}\nresume")
+            self.applied = trials[:len(self.applied) + 1]
+        lines = self.session.command("print v(xcore.ea_out)[length(time)-1] time[length(time)-1]")
+        found = [float(match[2]) for match in map(_VALUE.match, lines) if match]
+        if len(found) != 2:
+            raise BenchError(f"ea's output at the strobe of {trials} was not read; see {self.log_name}")
+        return found[0]
+
+    def clear_strobes(self):
+        """Remove the transient's breakpoints, which would otherwise act on later analyses."""
+        self.session.command("delete all\ndestroy all")
+        self.applied = None
 
     def comparator_trip(self, code):
         """ea's output level at which the comparator's decision turns, by halving a bracket of strobes."""
@@ -246,16 +281,15 @@ def main():
     comparator_offset = trip_level - search.mid
     resolution = max(COMPARATOR_RESOLUTION_V, bracket)
 
-    # replay the search on ea's offset at the trip level
-    def trip(code):
-        offset = model.trip_offset(search.transfer(code, trip_level), search.mid, comparator_offset)
-        progress(f"code {code} trips at an input offset of {offset * 1e6:.2f} uV")
-        return offset
+    # replay the search on ea's output at each strobe
+    def strobe(trials):
+        level = search.strobe(trials)
+        progress(f"trial codes {trials}: ea's output {1000 * (level - trip_level):+.1f} mV from the trip level")
+        return level
 
-    def band(code):
-        return resolution / search.transfer(code, trip_level).gain_at(trip_level)
-
-    codes = model.replay(trip, band)
+    progress("replaying the search")
+    codes = model.replay(strobe, trip_level, resolution)
+    search.clear_strobes()
     progress(f"search ends on code {' or '.join(map(str, codes))}")
 
     # error at each code from the held gate level, vref and beta

@@ -108,31 +108,29 @@ class Transfer:
 
 # calibration search
 
-def trip_offset(transfer, mid, comparator_offset):
-    """Input offset at which the comparator trips: ea's output at mid plus the comparator's offset."""
-    return transfer.offset_at(mid + comparator_offset)
+def replay(strobe, trip_level, band, bits=BITS):
+    """Codes the search can end on, the one that follows every decision first.
 
-
-def replay(trip, band, bits=BITS):
-    """Codes the search can end on, the one that follows every decision's sign first.
-
-    trip(code) is the input offset at which the comparator trips at that trial code, and
-    band(code) the offset within which a decision can go either way. ea's input is shorted
-    during the search, so a positive trip offset leaves ea's output below mid and the
-    search keeps the trial bit.
+    strobe(trials) is ea's output at the strobe of the last trial code, with the trial codes
+    applied in turn from the untrimmed state and ea's input shorted, as in the search. The
+    search keeps a trial bit while that output is below the comparator's trip level, and a
+    strobe within band of the trip level can go either way.
     """
-    codes = [0]
-    for bit in reversed(range(bits)):
-        reached = []
-        for code in codes:
-            trial = code | 1 << bit
-            offset = trip(trial)
-            kept, cleared = (trial, code) if offset > 0 else (code, trial)
-            reached.append(kept)
-            if abs(offset) <= band(trial):
-                reached.append(cleared)
-        codes = list(dict.fromkeys(reached))
-    return codes
+    ends = []
+
+    def walk(trials, code, bit):
+        if bit < 0:
+            ends.append(code)
+            return
+        trial = code | 1 << bit
+        level = strobe(trials + [trial])
+        kept, cleared = (code, trial) if level > trip_level else (trial, code)
+        walk(trials + [trial], kept, bit - 1)
+        if abs(level - trip_level) <= band:
+            walk(trials + [trial], cleared, bit - 1)
+
+    walk([], 0, bits - 1)
+    return list(dict.fromkeys(ends))
 
 
 # output

@@ -31,11 +31,17 @@ def known_transfers(module, offset_at_zero):
             for code in range(32)}
 
 
-def known_search(module, comparator_offset=0.0, band=0.0, offset_at_zero=19.55e-3):
+def known_search(module, comparator_offset=0.0, band=0.0, offset_at_zero=19.55e-3, settled=True):
+    """The search on a fully settled ea (the strobe reads the last code's level), or on one so
+    slow that every strobe still reads the level of the first trial code."""
     transfers = known_transfers(module, offset_at_zero)
-    codes = module.replay(lambda code: module.trip_offset(transfers[code], MID, comparator_offset),
-                          lambda code: band)
-    return codes, transfers
+    trip_level = MID + comparator_offset
+
+    def strobe(trials):
+        code = trials[-1] if settled else trials[0]
+        return min(max(MID - GAIN * transfers[code].offset_at(MID), 0.2), 1.6)
+
+    return module.replay(strobe, trip_level, band), transfers
 
 
 # known offset
@@ -57,14 +63,24 @@ def test_untrimmed_error_reads_code_16_at_the_gate():
 
 def test_comparator_offset_moves_the_decision_its_own_way():
     print("model test: comparator offset of either sign")
-    # code 15 trips 50 uV above balance, and 100 mV at ea's output is 100 uV at its input
+    # code 15 settles 50 mV below mid, so a trip level 100 mV lower clears its bit
     assert known_search(model, comparator_offset=0.1)[0] == [15]
     assert known_search(model, comparator_offset=-0.1)[0] == [14]
 
 
 def test_decision_within_band_gives_both_codes():
-    codes, _ = known_search(model, band=0.1e-3)
-    assert codes == [15, 14]
+    # code 15 settles 50 mV below mid at a gain of 1000
+    assert known_search(model, band=60e-3)[0] == [15, 14]
+    assert known_search(model, band=40e-3)[0] == [15]
+
+
+def test_replay_strobes_the_trial_codes_in_turn():
+    print("model test: strobes follow the trial codes")
+    # Code 16 leaves ea's output above mid, and an ea too slow to move clears every bit.
+    assert known_search(model, settled=False)[0] == [0]
+    seen = []
+    model.replay(lambda trials: seen.append(list(trials)) or 0.0, MID, 0.0)
+    assert seen == [[16], [16, 24], [16, 24, 28], [16, 24, 28, 30], [16, 24, 28, 30, 31]]
 
 
 
