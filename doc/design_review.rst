@@ -46,7 +46,7 @@ The plan was read against the specification by readers who had no part in it. Ea
      - Comparing the model on nominal runs alone cannot catch a wrong model, because the error after calibration is then only 0.3 to 1 mV.
      - serious
      - The model is compared seed by seed on four mismatch seeds at every corner, on the signed error and the chosen code, with ldo_core instantiated first so a seed draws the same devices in every deck. The model bench fails when ldo_core held at the circuit's code differs from the whole circuit by more than 0.3 mV (at most 0.0005 mV in the whole run). A planted patch that makes the model's replay keep a bit on the wrong side (``tests/faults/model_keeps_bit_on_high.patch``) is applied to a copy by ``tests/test_model.py``, and the known-offset test then gives another code.
-     - ``model_agreement`` at four seeds at every corner (met, 1.06 mV worst); own row ``model_code_agreement`` (missed at 2 of 16 seeds, listed in ``signoff/pending``, doc/notes/model-settling-limited-decisions.md); ``test_sign_fault_is_caught_by_the_known_offset``
+     - ``model_agreement`` at four seeds at every corner; own row ``model_code_agreement`` at the same seeds, met once the replay read ea's settling between strobes from a transient block run (doc/notes/model-settling-limited-decisions.md); ``test_sign_fault_is_caught_by_the_known_offset``
    * - DR8
      - Raising only the tail does not raise the amplifier's slew current, and a larger tail also raises gm_ea, which shrinks the LSB and costs phase margin at 1 mA.
      - moderate
@@ -140,5 +140,5 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
    * - DR20
      - The model's finite-gain term vref / A, with A the loop's DC gain, is 0.04 to 0.09 mV, while the error that calibration leaves is the input that moves ea from the comparator's trip level to the regulated gate level, about 0.5 mV at 1 mA at ff_hot. With 1 mV allowed for a decision near balance, most of the 2 mV agreement would be spent.
      - moderate
-     - The model reads ea's input offset at the gate level of the held-code ldo_core run, from operating points of the same ea at that code, and replays the search at the comparator's trip level. Where a decision lies within the comparator's resolution of balance it gives both codes. The model bench prints both offsets (``offset_at_gate_uv`` and ``offset_at_trip_uv``), whose difference is the term that a gain term would have stood in for.
-     - ``model_agreement`` at four seeds at every corner (met, 1.06 mV worst, whole run of 2026-12-25). In that run ea's offset at the gate level exceeds its offset at the trip level by up to 1.93 mV at ff_hot (sample 1, 2406 against 475 uV), 2.6 mV at the output, so the term is larger than the plan's estimate and is read, not estimated.
+     - The model reads ea's input offset at the gate level of the held-code ldo_core run, from operating points of the same ea at that code. It replays the search on ea's output at each strobe against the comparator's measured trip level, and where a strobe lies within the comparator's resolution of that level it gives both codes. The model bench prints both offsets (``offset_at_gate_uv`` and ``offset_at_trip_uv``), whose difference is the term that a gain term would have stood in for.
+     - ``model_agreement`` at four seeds at every corner (met, 0.145 mV worst, whole run of 2026-12-25). In that run ea's offset at the gate level exceeds its offset at the trip level by up to 1.93 mV at ff_hot (sample 1, 2406 against 475 uV), 2.6 mV at the output, so the term is larger than the plan's estimate and is read, not estimated.

@@ -33,7 +33,7 @@ Every figure below is from `signoff` with the kit's models. The four drawn block
 | Output at 10 mA against its value at 1 mA | at most 1 % | 0.01453 | 0.0084371 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 136.9 | 177.35 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180 | 228.35 | ff_hot | met on the schematic | ea, pass_device, rzcz, trim_dac |
-| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0005138 to 0.0009473 (4 samples) | 1.0605 | ss_hot sample 1 | met on the schematic | ea, pass_device, rzcz, trim_dac |
+| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0005139 to 0.0009473 (4 samples) | 0.14457 | ff_hot sample 1 | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.36 | ss_hot | missed on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
 | Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.63 | 50.934 | ff_hot | met on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
 | Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
@@ -41,7 +41,7 @@ Every figure below is from `signoff` with the kit's models. The four drawn block
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.15 | 0.15 | tt | met | none (logic) |
 | Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
 | Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.137, 0.742 | 10.895 | ff_hot iload=0.0 | missed on the schematic | ea, pass_device, rzcz, trim_dac |
-| The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 0 | ss_cold sample 2 | missed on the schematic | ea, pass_device, rzcz, trim_dac |
+| The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 1 | tt sample 1 | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9197 | 0.91971 | tt | met on the schematic | ea, pass_device, rzcz, trim_dac |
 | Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.152 | 1.1521 | tt | measured on the schematic (stretch) | ea, pass_device, rzcz, trim_dac |
 | Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 155 | 119.56 | ss_cold | met on the schematic | ea, pass_device, rzcz, trim_dac |

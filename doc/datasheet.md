@@ -40,7 +40,7 @@ When cal falls, ea's output is released from its calibration level onto the pass
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (06:00 UTC), unless a row names another run. ea, trim_dac, pass_device and rzcz are simulated from their extracted layouts (Magic, capacitance only) and the divider, bleeder, comparator, mid_ref and cal_switches from their schematics, so the view of a transistor figure is "extracted core" throughout. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
+Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (07:21 UTC), unless a row names another run. ea, trim_dac, pass_device and rzcz are simulated from their extracted layouts (Magic, capacitance only) and the divider, bleeder, comparator, mid_ref and cal_switches from their schematics, so the view of a transistor figure is "extracted core" throughout. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
 
 | parameter | conditions | figure | limit | where | view |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 20
 | load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0084 % | at most 1 % | ss_cold | extracted core |
 | load step undershoot | 0.1 to 10 mA, 1 us edges | 177 mV worst, 137 mV at tt | at most 250 mV | ff_hot | extracted core |
 | load step overshoot | 10 to 0.1 mA, 1 us edges | 228 mV worst, 180 mV at tt | at most 250 mV | ff_hot | extracted core |
-| model against transistors | signed error after calibration, 4 seeds a corner | 1.06 mV worst | at most 2 mV | ss_hot sample 1 | model against the extracted core |
+| model against transistors | signed error after calibration, 4 seeds a corner | 0.145 mV worst | at most 2 mV | ff_hot sample 1 | model against the extracted core |
 | output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.4 uV worst, 67.6 uV at tt | at most 60 uV (stretch) | ss_hot | extracted core, missed |
 | supply rejection at 1 kHz | 1 mA | 50.9 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted core |
 | inrush when the loop closes | 1 mA | 1.26 mA worst, 1.15 mA at tt | none (stretch) | ss_cold | extracted core, whole circuit |
@@ -69,25 +69,24 @@ Before trim, with the code held at 16, the output error is set by ea's input off
 
 | corner | seeds | view | before trim, mean / sigma / worst | after trim, mean / sigma / worst |
 |---|---|---|---|---|
-| tt | 64 | model, `make model-stats` of 2026-12-25 | -0.12 / 5.73 / +17.80 mV | +0.74 / 0.41 / +1.96 mV |
-| ff_hot | 64 | model, `make model-stats` of 2026-12-25 | +1.81 / 5.50 / +18.64 mV | +2.61 / 0.59 / +4.21 mV |
+| tt | 32 | model, `make model-stats` of 2026-12-25 | +1.69 / 5.52 / +17.80 mV | +0.81 / 0.49 / +1.96 mV |
+| ff_hot | 32 | model, `make model-stats` of 2026-12-25 | +3.51 / 5.43 / +18.64 mV | +2.74 / 0.61 / +4.21 mV |
 | tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted core, whole circuit, whole run | not run | worst 4.35 mV (ff_hot sample 7) |
 
-At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 1.06 mV, and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. At 2 of those seeds the circuit's search ended one code away from the model's, so the two errors there differ by about one LSB (see Rows not met). Seed 20 needs code 31 at both corners, the end of the trim range, and still ends within 2.3 mV. doc/model-stats.md gives the table as its script writes it.
+At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.145 mV, and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. The model's code equals the circuit's at every one of those seeds. Seed 20 needs code 31 at both corners, the end of the trim range, and still ends within 2.3 mV. doc/model-stats.md gives the table as its script writes it.
 
-The model (model/talon_model.py) computes the regulated output as vout = (vref + vos(code, vg)) / beta, with beta the divider's ratio with its mismatch and vos ea's input offset at a code with its output at the pass gate's level vg. It replays the five decisions of the search on ea's offset at the comparator's trip level, and takes every parameter from block runs of ldo_core at the same corner and seed.
+The model (model/talon_model.py) computes the regulated output as vout = (vref + vos(code, vg)) / beta, with beta the divider's ratio with its mismatch and vos ea's input offset at a code with its output at the pass gate's level vg. It replays the five decisions of the search on ea's output at each strobe against the comparator's trip level, reading that output from one transient of ea under the trial codes in turn, because near balance ea has not settled by the strobe (doc/notes/model-settling-limited-decisions.md). Every parameter comes from block runs of ldo_core at the same corner and seed.
 
 ![Output error before and after trim](datasheet/output_error.png)
 
 ## Rows not met
 
-Three rows are still missed and stand in signoff/pending. No release is cut while they do.
+Two rows are still missed and stand in signoff/pending. No release is cut while they do.
 
 | row | figure | limit | cause |
 |---|---|---|---|
 | gate_high_margin (own row, DR5) | -142.5 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. Seven sizings are recorded in doc/loop_sizing.md. |
 | regulates_load_range (own row) | 10.9 mV at ff_hot, no load | at most 8 mV | The same case: ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
-| model_code_agreement (own row, DR7) | missed at 2 of 16 seeds | the circuit's code among the model's | Near balance the search's decision is limited by ea's settling in the 1.5 us before the strobe, which the model's DC replay does not hold (doc/notes/model-settling-limited-decisions.md). The output errors still agree within 1.06 mV. |
 
 The stretch row on output noise (71.4 uV against 60 uV) is missed as well, and gates nothing.
 

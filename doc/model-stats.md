@@ -4,8 +4,8 @@ Written by scripts/model_stats.py from the runs in build/model_stats, made by `m
 
 | corner | seeds | failed runs | before trim, mean / sigma / worst (mV) | after trim, mean / sigma / worst (mV) | decisions in band | codes at an end |
 |---|---|---|---|---|---|---|
-| ff_hot | 64 | 0 | +1.81 / 5.50 / +18.64 | +2.61 / 0.59 / +4.21 | 0 | 1 |
-| tt | 64 | 0 | -0.12 / 5.73 / +17.80 | +0.74 / 0.41 / +1.96 | 0 | 1 |
+| ff_hot | 32 | 0 | +3.51 / 5.43 / +18.64 | +2.74 / 0.61 / +4.21 | 0 | 1 |
+| tt | 32 | 0 | +1.69 / 5.52 / +17.80 | +0.81 / 0.49 / +1.96 | 0 | 1 |
 
 ## Codes at an end of the trim range
 
