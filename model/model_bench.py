@@ -296,16 +296,18 @@ def main():
     progress("loading ldo_core with its loop closed")
     held = Held(signoff)
 
+    transfers = {}
+
     def error(code):
         levels = held(code)
-        transfer = search.transfer(code, trip_level, levels["gate"])
-        return model.output_error(levels["vref"], transfer, levels["gate"], levels["beta"])
+        transfers[code] = search.transfer(code, trip_level, levels["gate"])
+        return model.output_error(levels["vref"], transfers[code], levels["gate"], levels["beta"])
 
     errors = {code: error(code) for code in codes}
     untrimmed = error(model.UNTRIMMED_CODE)
     code_model = codes[0]
     gate = held(code_model)["gate"]
-    transfer = search.transfer(code_model, trip_level, gate)
+    transfer = transfers[code_model]
     progress("integrating the output noise")
     noise = held.noise(code_model)
     search.session.close()

@@ -72,13 +72,13 @@ def read_columns(path, count):
 
 @dataclass(frozen=True)
 class Transfer:
-    """Input offset of ea at one trim code against its output level, from one DC sweep."""
+    """Input offset of ea at one trim code against its output level, from operating points."""
     levels: tuple
     offsets: tuple
 
     @classmethod
     def from_points(cls, points):
-        """Sweep points (level, offset) in any order; the level must rise with the offset."""
+        """Points (level, offset) in any order; the level must rise with the offset."""
         points = sorted(set(points))
         levels = tuple(level for level, _ in points)
         offsets = tuple(offset for _, offset in points)
@@ -91,7 +91,7 @@ class Transfer:
         return cls(levels, offsets)
 
     def offset_at(self, level):
-        """Input offset that holds ea's output at level, interpolated between sweep points."""
+        """Input offset that holds ea's output at level, interpolated between points."""
         if not self.levels[0] <= level <= self.levels[-1]:
             raise ModelInputError(f"level {level:.4f} V lies outside the sweep, "
                                   f"{self.levels[0]:.4f} to {self.levels[-1]:.4f} V")
