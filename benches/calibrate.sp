@@ -37,7 +37,7 @@ rload vout 0 {1.2/max(iload, 1e-15)}
 .control
 set num_threads=1
 save v(vout) v(ready) v(xdut.cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch
-tran 5n 45u
+tran 20n 45u
 
 * output and supply current over the last 5 us
 meas tran vout_mean avg v(vout) from=40u to=45u
