@@ -1,5 +1,6 @@
 talon-rail power-up calibration
 .include ../spice/talon_ldo.spice
+.include ../spice/sar_cal.spice
 .include ../spice/ldo_core.spice
 .include ../spice/ea.spice
 .include ../spice/trim_dac.spice
@@ -10,6 +11,7 @@ talon-rail power-up calibration
 .include ../spice/comparator.spice
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
+.include ../spice/brown_out.spice
 
 .param iload=1m
 
@@ -27,7 +29,8 @@ ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 1k
 
 * regulator
-xdut vin 0 vout vref ibias clk en ready trim4 trim3 trim2 trim1 trim0 talon_ldo
+xdut vin 0 vout vref ibias clk en ready brown_out trim4 trim3 trim2 trim1 trim0 talon_ldo
+cbrown_out brown_out 0 20f
 
 * load: 100 pF of core decoupling, and the core's current as a resistor
 * At iload = 0 the resistor is 1.2e15 Ohm (1 fA), so the load is left out without a division by zero.

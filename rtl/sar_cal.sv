@@ -5,6 +5,7 @@
 module sar_cal (
     input  logic       clk,
     input  logic       en,
+    input  logic       bo,
     input  logic       cmp,
     output logic       cal,
     output logic       cmp_clk,
@@ -21,6 +22,7 @@ module sar_cal (
     localparam int SETTLE_CYCLES = 4;
     localparam int START_CYCLES  = 20;
 
+    logic       reset_n;
     logic [1:0] en_sync;
     logic [2:0] phase;
     logic [4:0] count;
@@ -28,18 +30,21 @@ module sar_cal (
     logic [4:0] trial_mask;
     logic [4:0] next_mask;
 
-    // synchronise the release of en
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) en_sync <= 2'b00;
-        else     en_sync <= {en_sync[0], 1'b1};
+    // reset while en is low or bo is high
+    assign reset_n = en && !bo;
+
+    // synchronise the release of reset
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) en_sync <= 2'b00;
+        else          en_sync <= {en_sync[0], 1'b1};
     end
 
     assign trial_mask = 5'b00001 << bit_index;
     assign next_mask  = (bit_index == 3'd0) ? 5'b00000 : (trial_mask >> 1);
 
     // search and close
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             phase     <= SETTLE;
             count     <= 5'd0;
             bit_index <= 3'd4;

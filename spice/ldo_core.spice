@@ -1,6 +1,6 @@
 * talon-rail analog core
 
-.subckt ldo_core vin vss vout vref ibias fb_tap fb_in drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0
+.subckt ldo_core vin vss vout vref ibias fb_tap fb_in drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo
 
 * error amplifier and offset trim
 xea vin vss inp vref ea_out ibias fold_a fold_b dac_bias vout ea
@@ -19,6 +19,9 @@ xswitches vin vss cal inp fb_in vref ea_out drive cal_switches
 xmid vin vss cal mid mid_ref
 xcomparator vin vss ea_out mid cmp_clk cmp comparator
 
+* supply supervision
+xbrown_out vin vss vref ibias bo brown_out
+
 * estimated wire loads between blocks
 cw_inp inp vss 5f
 cw_ea_out ea_out vss 10f
@@ -28,5 +31,6 @@ cw_fold_b fold_b vss 5f
 cw_mid mid vss 5f
 cw_fb_tap fb_tap vss 5f
 cw_vout vout vss 50f
+cw_bo bo vss 5f
 
 .ends ldo_core

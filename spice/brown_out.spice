@@ -1,0 +1,73 @@
+* talon-rail brown-out detector
+
+.subckt brown_out vin vss vref ibias bo
+
+* divide vin by 19 units, seven above the tap and twelve below
+* Equal units of 186 kOhm (3.5 MOhm, 0.51 uA at 1.8 V). The tap reaches 0.9 V at 1.425 V,
+* and at 1.473 V with the bottom unit shorted. At 70 um2 a unit the ratio's mismatch is about
+* 0.6 mV at vin, so the narrowest width serves.
+xtop1 vin top1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xtop3 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xtop4 top3 top4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xtop5 top4 top5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xtop6 top5 top6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xtop7 top6 tap vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow1 tap low1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow2 low1 low2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow3 low2 low3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow4 low3 low4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow5 low4 low5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow6 low5 low6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow7 low6 low7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow8 low7 low8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow9 low8 low9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow10 low9 low10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow11 low10 low11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlow12 low11 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* end dummies
+xdummy1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdummy2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* short the bottom unit while bo is high
+* Its 1.2 kOhm at ss_cold is under 1 % of the unit.
+xhyst low11 bo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mirror a tail of about 0.2 uA from the ea bias diode (w=1 l=2 at 2 uA)
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* compare tap against vref, node_o falls when the tap is above vref
+* W/L = 0.25 holds the pair's source near 0.2 V at ss_cold, which leaves the diode side
+* 160 mV of Vds at 1.35 V. The 16 um2 gates keep the pair's offset near 1.2 mV sigma.
+xin_ref node_a vref tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_tap node_o tap tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load the pair with a mirror, wide so that its diode drops under 1 V at ss_cold
+xload_a node_a node_a vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_o node_o node_a vin vin sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* raise good when node_o falls
+* The sink (0.1 uA) runs the gain device at no less current density than the load diode, so
+* at a supply too low for the diode the stage stays low and reads as a brown-out.
+xgain good node_o vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink good ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pull bo low only while good, vref and the bias are all present
+xpull_up bo good vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_good bo good stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_ref stack1 vref stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_bias stack2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold bo high while vref or the bias is absent
+* Each is fully on when its gate is at 0 V. The long channels hold them to about 25 nA at
+* 1.8 V and tt, where bo is low and they feed the pull-down.
+xweak_ref bo vref vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xweak_bias bo ibias vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads
+cw_tap tap vss 2f
+cw_node_o node_o vss 2f
+cw_good good vss 2f
+
+.ends brown_out

@@ -8,6 +8,7 @@ sar_cal (rtl/sar_cal.sv) is the only logic of talon-rail. At every power-up it s
 |---|---|---|---|
 | clk | input | 1 | 2 MHz clock |
 | en | input | 1 | enable; low resets every register asynchronously |
+| bo | input | 1 | brown-out flag; high resets every register asynchronously |
 | cmp | input | 1 | comparator decision, 1 when ea's output is above mid |
 | cal | output | 1 | calibration mode for cal_switches and mid_ref |
 | cmp_clk | output | 1 | comparator strobe, high for one clock period per trial bit |
@@ -16,23 +17,27 @@ sar_cal (rtl/sar_cal.sv) is the only logic of talon-rail. At every power-up it s
 
 ## Sequence
 
-While en is low, cal is 1, trim is 16 (10000), ready is 0 and cmp_clk is 0. Times below count from en rising, with one clock period of 500 ns.
+sar_cal is in reset while en is low or bo is high. In reset, cal is 1, trim is 16 (10000), ready is 0 and cmp_clk is 0. Times below count from the release of reset, which is en rising while bo is low or bo falling while en is high, with one clock period of 500 ns.
 
 | phase | clock cycles | ends at | action |
 |---|---|---|---|
-| synchronise en | 2 | 1 us | two flip-flops release the sequencer |
+| synchronise the release | 2 | 1 us | two flip-flops release the sequencer |
 | settle bias | 4 | 3 us | ea reaches its open-loop level at code 16 |
 | bit 4 to bit 0 | 5 x 4 | 13 us | set the trial bit, wait three cycles, strobe once, then keep the bit if cmp is 0 or clear it if cmp is 1 |
 | close | 1 | 13.5 us | cal falls, cmp_clk stays low from here on |
-| start | 20 | 23.5 us | ready rises and stays high until en falls |
+| start | 20 | 23.5 us | ready rises and stays high until the next reset |
 
 A larger code raises ea's output, so cmp = 1 means that the trial code is too large. cmp_clk rises on the third clock edge after the trial bit is set, and cmp is sampled one period later, on the edge that lowers cmp_clk. The comparator's SR latch holds its decision during that period. The search picks the largest code whose ea output is below mid, and code 0 if every code is above it.
+
+## Reset
+
+The reset is asynchronous. As soon as en falls or bo rises, every output takes its reset value without a clock edge, in any phase of the sequence and after ready. A bo pulse of a few nanoseconds is enough. The release passes through the two-flop synchroniser, so a whole search then runs again from code 16 and ready rises 47 cycles after the release. en and bo are combined into one reset net ahead of the flip-flops.
 
 ## Registers
 
 | register | bits | reset | function |
 |---|---|---|---|
-| en_sync | 2 | 00 | synchroniser of en, its D input is tied to 1 |
+| en_sync | 2 | 00 | synchroniser of the reset's release, its D input is tied to 1 |
 | phase | 3 | SETTLE | SETTLE, SEARCH, CLOSE, START, IDLE |
 | count | 5 | 0 | cycles within a phase or trial bit |
 | bit_index | 3 | 4 | trial bit |
@@ -43,7 +48,7 @@ Every output comes straight from a flip-flop, so cmp_clk is never a gated clock.
 
 ## Power-up
 
-sar_cal has no power-on reset of its own. en must be held low until vin is within range after every supply loss, because a power-up with en already high can leave the registers in any state. en may fall at any time, and every output then returns to its reset value without a clock edge.
+A brown-out detector raises bo while vin is below its threshold, and bo also serves as the power-on reset. While vin ramps up through the range where the flip-flops already work, bo is high and holds sar_cal in reset, so en may be tied high. After a supply dip, bo resets the logic in the same way, and a whole search runs again once vin is back and bo falls.
 
 ## Cosimulation
 
@@ -65,7 +70,7 @@ tb/amp_model.sv stands in for the amplifier and the comparator. The amplifier's 
 | check | testbench | slip that it catches |
 |---|---|---|
 | chosen code for every threshold from -1 to 32 | sar_cal_tb | inverted keep or clear, wrong bit order, lost bit |
-| 27 cycles from en to cal falling | sar_cal_tb | wrong synchroniser, settle or bit length |
+| 27 cycles from the release of reset to cal falling | sar_cal_tb | wrong synchroniser, settle or bit length |
 | 20 cycles from cal falling to ready | sar_cal_tb | wrong start count |
 | five strobes, each with its trial bit set and the lower bits clear | sar_cal_tb | missing or extra strobe, strobe on the wrong code |
 | three cycles between a code change and the strobe | sar_cal_tb | strobe before ea settles |
@@ -74,24 +79,35 @@ tb/amp_model.sv stands in for the amplifier and the comparator. The amplifier's 
 | no x or z on any output at every clock edge | both | register without reset, cmp sampled before a strobe |
 | reset values with the clock stopped, and 20 ns after en falls at every cycle of the sequence at two clock phases | sar_cal_reset_tb | synchronous reset, register left out of the reset |
 | a full search after those resets | sar_cal_reset_tb | state that survives a reset |
+| reset values 20 ns after bo rises, before the next clock edge, in every bo case | both | bo ignored in some phase, bo taken at a clock edge |
+| reset values at every clock edge while bo is high, and while en is low after en and bo change together | sar_cal_tb | a search that starts before bo falls, or on bo falling while en is low |
+| after bo falls with en high, 27 and 20 cycles, five strobes and the right code (of a new threshold in sar_cal_tb) | both | a synchroniser released by en alone, a decision that survives bo |
+| power-up of a copy with en tied high and bo high, from unknown registers with the clock stopped, then a search after bo falls | sar_cal_reset_tb | a register that bo leaves out of the reset, a false ready at power-up |
 
-Two planted faults in tests/faults/ are `[[fault]]` entries of signoff/talon_rail.toml. signoff applies each patch to a copy of the project and requires the logic_bench row to fail there. Each patch starts by saying that it is a deliberate test bug.
+The bo cases of sar_cal_tb release en 100 ns after a clock edge (edge 0) and raise bo 5, 250 and 470 ns after each later edge up to edge 50, and after edge 120. bo thus rises in the synchroniser (edges 0 and 1), the settle count (2 to 5), every cycle of each trial bit (trial set, two cycles of waiting, strobe high), just after each decision edge, in the close (26), the start count (27 to 46) and after ready (47 on). The earliest of them raises bo 105 ns after edge 0, 5 ns after en. In these 156 cases bo is held for three cycles. In 32 more cases bo is a pulse of 500, 250, 5 or 2 ns, starting 30, 130, 320 or 470 ns after edge 13 (bit 3, strobe high) or edge 60 (after ready). In 12 cases en and bo change at the same instant, 100 or 380 ns after an edge: both rising, both falling, bo falling as en rises, and bo rising as en falls. The two kinds in which en falls interrupt a search in bit 3 or after ready. The threshold changes while bo is high, so every search after a bo case must find a new code. sar_cal_reset_tb also raises bo after every number of cycles from 0 to 50 at two phases of the clock, with en held high, as it drops en. In all, sar_cal_tb runs 34 searches and 200 bo cases, and sar_cal_reset_tb makes 618 checks.
 
-| patch | slip | failures with the patch (one hand run of the bench on a patched copy) |
+Three planted faults in tests/faults/ are `[[fault]]` entries of signoff/talon_rail.toml. signoff applies each patch to a copy of the project and requires the logic_bench row to fail there. Each patch starts by saying that it is a deliberate test bug.
+
+| patch | slip | failures with the patch |
 |---|---|---|
-| keep_on_cmp_high.patch | the trial bit is kept when cmp is 1 | 70 |
-| short_settle_wait.patch | the strobe comes after two cycles of settling | 402 |
+| keep_on_cmp_high.patch | the trial bit is kept when cmp is 1 | 474 |
+| short_settle_wait.patch | the strobe comes after two cycles of settling | 3834 |
+| bo_ignored_in_idle.patch | bo resets the logic only until the sequence reaches IDLE, so a brown-out after ready leaves ready high on the old code | 494 |
+
+The counts are from one run of `sh tb/sar_bench.sh` on a patched copy of the project for each patch, on 2026-12-25, with the bo cases in both testbenches.
 
 ## Flow
 
-`make sar-flow` runs flow/sar_flow.sh, which takes sar_cal through the stock OpenROAD flow on sky130hd in build/logic/flow. The flow repairs and times the slow (ss_100C_1v40) and fast (ff_n40C_1v95) Liberty corners, with the 5 % derate of flow/constraint.sdc. en is a false path because it is synchronised, and cmp has half a period of input delay. The script then runs the reset test on the routed netlist and reads the routed design back into OpenROAD with its extracted parasitics.
+`make sar-flow` runs flow/sar_flow.sh, which takes sar_cal through the stock OpenROAD flow on sky130hd in build/logic/flow. The flow repairs and times the slow (ss_100C_1v40) and fast (ff_n40C_1v95) Liberty corners, with the 5 % derate of flow/constraint.sdc. en and bo are false paths because the reset that they form is released through the synchroniser, and cmp has half a period of input delay. The script then runs the reset test on the routed netlist and reads the routed design back into OpenROAD with its extracted parasitics.
 
 | figure | routed result |
 |---|---|
-| setup_slack_ns | 244.718 (slow corner) |
-| hold_slack_ns | 0.150 (fast corner) |
+| setup_slack_ns | 244.308 (slow corner) |
+| hold_slack_ns | 0.095 (fast corner) |
 | violations | 0 (router, DRC report and antenna nets) |
 | routed_reset_failures | 0 |
-| logic_iq_ua | 1.412 |
+| logic_iq_ua | 1.397 |
 
-logic_iq_ua is the total power of the tt_025C_1v80 corner divided by 1.8 V, with the clock running and every other net still, as in the idle state after calibration. The block holds 22 flip-flops on a die of 65 um by 65 um.
+The figures are from the `make sar-flow` run of 2026-12-25 on the RTL with bo. The worst hold path runs from phase[0] to count[3] at the fast corner. The flow repairs hold with a margin of 0.1 ns (HOLD_SLACK_MARGIN in flow/config.mk), and the routed design keeps 0.095 ns of it. The run before bo was added recorded 244.718 ns, 0.150 ns, no violations and 1.412 uA.
+
+logic_iq_ua is the total power of the tt_025C_1v80 corner divided by 1.8 V, with the clock running and every other net still, as in the idle state after calibration. The block holds 22 flip-flops on a die of 64 um by 64 um.
