@@ -2,7 +2,7 @@ talon-rail brown-out detection delay
 
 .include ../spice/brown_out.spice
 
-* vin ramps, independent of {vdd}
+* supply ramps
 * The slow fall from 1.52 to 1.33 V at 0.5 mV/us finds the trip level of this very sample and
 * corner. vin then returns to 1.8 V, past the release level, and falls to 1.2 V at 1 V/us.
 vsupply vin 0 pwl(0 1.8 10u 1.8 38u 1.52 418u 1.33 465u 1.8 500u 1.8 500.6u 1.2 520u 1.2)

@@ -2,7 +2,7 @@ talon-rail brown-out thresholds, supply current and low-supply flag
 
 .include ../spice/brown_out.spice
 
-* vin ramps, independent of {vdd}
+* supply ramps
 * 1.8 V down to 1.2 V and back at 0.5 mV/us, then four power-up ramps from 0 to 1.8 V at
 * 2 mV/us: with ibias and vref, with neither, without ibias and without vref.
 vsupply vin 0 pwl(0 1.8 20u 1.8 1220u 1.2 1240u 1.2 2440u 1.8 2460u 1.8

@@ -38,9 +38,10 @@ iload_dc vout 0 dc 10m
 * rclose closes the loop, rforce drives fb_in from vforce once it is opened
 rclose fb_tap fb_in 1m
 rforce fb_force fb_in 1e12
-vforce fb_force 0 0.9
+vforce fb_force 0 dc 0.9 ac 1
 
 .control
+set num_threads=1
 save vin vout gate xcore.ea_out xcore.inp
 
 * record the gate at 10 mA, loop closed
@@ -54,50 +55,154 @@ alter iload_dc dc = 0
 op
 let gate_0 = v(gate)
 set gate_0 = "$&gate_0"
+let supply = v(vin)
+set supply = "$&supply"
+let out_mid = supply/2
+set out_mid = "$&out_mid"
 
-* open the loop and find the input that puts ea's output at mid-supply
-* The swing is read where the gain falls to half its mid-swing value, because ea's DC floor
-* reaches near ground while the gate draws no current. The sweep is centred on vref, since at
-* no load (ff_hot) ea may sit at its top rail, far from balance.
+* open the loop
 alter rclose = 1e12
 alter rforce = 1k
-dc vforce 0.892 0.908 50u
-let out_mid = v(vin)[0]/2
-set out_mid = "$&out_mid"
-meas dc in_mid find v(xcore.inp) when v(xcore.ea_out)=$out_mid cross=1
-let gain_coarse = abs(deriv(v(xcore.ea_out))/deriv(v(xcore.inp)))
-meas dc coarse_mid find gain_coarse when v(xcore.ea_out)=$out_mid cross=1
 
-* size the fine sweep from the coarse gain, which reads low, so the window spans the supply
-let half_window = 1.5*v(vin)[0]/coarse_mid
-let fine_start = in_mid - half_window
-let fine_stop = in_mid + half_window
-let fine_step = half_window/200
-set fine_start = "$&fine_start"
-set fine_stop = "$&fine_stop"
-set fine_step = "$&fine_step"
+* The input is carried as an offset from vref because "$&" keeps six digits, and a
+* microvolt moves ea's output by up to 2 mV. Each point below is an operating point, and
+* the gain is taken from a 1 mHz AC point with ea driving the pass gate.
 
-* sweep finely across the whole swing and take the gain from the slope
-dc vforce $fine_start $fine_stop $fine_step
-let gain = abs(deriv(v(xcore.ea_out))/deriv(v(xcore.inp)))
-meas dc gain_mid find gain when v(xcore.ea_out)=$out_mid cross=1
-let gain_half = gain_mid/2
+* bracket mid-supply within 8 mV of vref
+* The bracket is centred on vref, since at no load (ff_hot) ea may sit at its top rail,
+* far from balance.
+set offset_a = -8e-3
+set offset_b = 8e-3
+alter vforce dc = 0.9 + ($offset_a)
+op
+let error = v(xcore.ea_out) - $out_mid
+set error_a = "$&error"
+alter vforce dc = 0.9 + ($offset_b)
+op
+let error = v(xcore.ea_out) - $out_mid
+set error_b = "$&error"
+
+* close in on mid-supply by regula falsi (Illinois), to 2 mV
+set kept = 0
+set steps = 0
+while $steps < 30
+  let steps = $steps + 1
+  set steps = "$&steps"
+  let offset = (($offset_a)*($error_b) - ($offset_b)*($error_a))/(($error_b) - ($error_a))
+  set offset_mid = "$&offset"
+  alter vforce dc = 0.9 + ($offset_mid)
+  op
+  let error = v(xcore.ea_out) - $out_mid
+  set error_mid = "$&error"
+  if abs(error) < 2e-3
+    break
+  end
+  if error*($error_b) > 0
+    set offset_b = $offset_mid
+    set error_b = $error_mid
+    if $kept < 0
+      let error = ($error_a)/2
+      set error_a = "$&error"
+    end
+    set kept = -1
+  else
+    set offset_a = $offset_mid
+    set error_a = $error_mid
+    if $kept > 0
+      let error = ($error_b)/2
+      set error_b = "$&error"
+    end
+    set kept = 1
+  end
+end
+echo "swing: mid-supply input found in $steps steps"
+
+* take the mid-swing gain
+ac lin 1 1m 1m
+let gain = abs(v(xcore.ea_out)/v(xcore.inp))
+set gain_mid = "$&gain"
+let gain_half = gain/2
 set gain_half = "$&gain_half"
-meas dc out_low find v(xcore.ea_out) when gain=$gain_half rise=1
-meas dc out_high find v(xcore.ea_out) when gain=$gain_half fall=last
-let gain_first = gain[0]
-let gain_last = gain[length(gain) - 1]
+
+* A window of 1.5 supplies over the mid-swing gain spans the whole swing, so the gain at
+* either end lies far below half.
+let half_window = 1.5*$supply/$gain_mid
+set half_window = "$&half_window"
+
+* find each end of the swing where the gain falls to half
+foreach side -1 1
+
+  * take the gain at the window's end
+  let offset = $offset_mid + ($side)*$half_window
+  set offset_b = "$&offset"
+  alter vforce dc = 0.9 + ($offset_b)
+  ac lin 1 1m 1m
+  let gain = abs(v(xcore.ea_out)/v(xcore.inp))
+  set gain_end = "$&gain"
+  let error = ln(gain/$gain_half)
+  set error_b = "$&error"
+  set offset_a = $offset_mid
+  let error = ln($gain_mid/$gain_half)
+  set error_a = "$&error"
+
+  * close in on half gain by regula falsi (Illinois) on its log, to 0.2 %
+  set kept = 0
+  set steps = 0
+  while $steps < 30
+    let steps = $steps + 1
+    set steps = "$&steps"
+    let offset = (($offset_a)*($error_b) - ($offset_b)*($error_a))/(($error_b) - ($error_a))
+    set offset_end = "$&offset"
+    alter vforce dc = 0.9 + ($offset_end)
+    ac lin 1 1m 1m
+    let error = ln(abs(v(xcore.ea_out)/v(xcore.inp))/$gain_half)
+    set error_end = "$&error"
+    if abs(error) < 2e-3
+      break
+    end
+    if error*($error_b) > 0
+      set offset_b = $offset_end
+      set error_b = $error_end
+      if $kept < 0
+        let error = ($error_a)/2
+        set error_a = "$&error"
+      end
+      set kept = -1
+    else
+      set offset_a = $offset_end
+      set error_a = $error_end
+      if $kept > 0
+        let error = ($error_b)/2
+        set error_b = "$&error"
+      end
+      set kept = 1
+    end
+  end
+
+  * read ea's output at half gain
+  op
+  let level = v(xcore.ea_out)
+  if $side < 0
+    set gain_first = $gain_end
+    set out_low = "$&level"
+    echo "swing: low end found in $steps steps"
+  else
+    set gain_last = $gain_end
+    set out_high = "$&level"
+    echo "swing: high end found in $steps steps"
+  end
+end
 
 * margins against the gate at 10 mA and at no load
-let gate_low_margin_mv = 1000*($gate_10ma - out_low)
-let gate_high_margin_mv = 1000*(out_high - $gate_0)
+let gate_low_margin_mv = 1000*($gate_10ma - $out_low)
+let gate_high_margin_mv = 1000*($out_high - $gate_0)
 echo "gate_10ma_v = $gate_10ma"
 echo "gate_no_load_v = $gate_0"
-echo "ea_gain_mid = $&gain_mid"
-echo "ea_gain_first = $&gain_first"
-echo "ea_gain_last = $&gain_last"
-echo "ea_low_v = $&out_low"
-echo "ea_high_v = $&out_high"
+echo "ea_gain_mid = $gain_mid"
+echo "ea_gain_first = $gain_first"
+echo "ea_gain_last = $gain_last"
+echo "ea_low_v = $out_low"
+echo "ea_high_v = $out_high"
 echo "gate_low_margin_mv = $&gate_low_margin_mv"
 echo "gate_high_margin_mv = $&gate_high_margin_mv"
 .endc

@@ -85,8 +85,8 @@ A second reading of the plan found three more cases. Each held for the plan as w
    * - DR12
      - sar_cal is reset only by en low. A power-up with en already high, or a supply loss with en held high, can start the registers in the finished state with a random code and a false ready.
      - serious
-     - en must be held low until vin is within range after every supply loss. The rule is given in the port table of the README and in ``doc/logic.md``. sar_cal has no power-on reset of its own.
-     - the logic bench's reset test covers en falling at every cycle of the sequence; a power-on reset is not built
+     - The brown-out flag resets sar_cal as en low does, while vin is below its threshold and during a power-up, and the release passes through the same synchroniser. Before the detector was built, the rule was that en must be held low until vin is within range.
+     - the logic bench's reset test (en falling and bo rising at every cycle of the sequence); own rows ``power_on_false_ready``, ``dip_rerun`` and the brown-out rows (DR21, DR22)
    * - DR13
      - The quiescent-current row took only the analog current, because the logic runs as a d_cosim that draws nothing from vin, and the budget had no line for it.
      - moderate
@@ -142,3 +142,48 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
      - moderate
      - The model reads ea's input offset at the gate level of the held-code ldo_core run, from operating points of the same ea at that code. It replays the search on ea's output at each strobe against the comparator's measured trip level, and where a strobe lies within the comparator's resolution of that level it gives both codes. The model bench prints both offsets (``offset_at_gate_uv`` and ``offset_at_trip_uv``), whose difference is the term that a gain term would have stood in for.
      - ``model_agreement`` at four seeds at every corner (met, 0.145 mV worst, whole run of 2026-12-25). In that run ea's offset at the gate level exceeds its offset at the trip level by up to 1.93 mV at ff_hot (sample 1, 2406 against 475 uV), 2.6 mV at the output, so the term is larger than the plan's estimate and is read, not estimated.
+
+Review of the brown-out flag and of the drawn core
+--------------------------------------------------
+
+The plan for the brown-out flag, the power-up and the drawing of the remaining leaves was read in the same way and gave six more cases. DR21, DR22 and DR26 are covered by the brown-out detector and its benches. DR23, DR24 and DR25 concern the leaves and the top cell that are not drawn yet, so their fixes are planned but not built, and the drawn core stands in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - On a soft start slower than about 10 mV/us the whole search runs with vin at the release level. With a release level allowed down to 1.37 V, ea's vcp at ss_cold falls to about 0.02 V and its sink leaves saturation, so the code would be found on an amplifier biased unlike the one that regulates at 1.5 to 1.95 V. A 10 us power-on ramp reaches 1.8 V before the first strobe and never shows it.
+     - serious
+     - The release level is held between 1.45 and 1.49 V (1.467 to 1.474 V over the four corners and 8 seeds in ``signoff sim`` runs of bo_threshold). ea's bias, mid_ref, the comparator and the logic run the search with vin held at 1.45 V.
+     - own rows ``supply_drift`` and ``supply_drift_ready`` at every corner with 8 seeds (1.445 mV worst at ss_cold in a ``signoff sim`` run); ``tail_headroom_release`` and ``cascode_headroom_release`` at ss_cold and 1.45 V (119.1 and 103.5 mV in the same run)
+   * - DR22
+     - The power_on bench passes whatever the detector does. Icarus starts at x and sees no reset edge, the bridges drive the logic's outputs at a fixed {vdd} from t = 0, and ibias and vref are full from t = 0. A detector whose flag stays low until 1.2 V still passes ready_before_cal, which is the false ready of DR12.
+     - serious
+     - The cosimulation wrapper senses vin and, below 0.9 V, loads the adverse state (ready high, cal low, a seeded trim code of 25) that only a reset clears. Each logic output reaches ldo_core through two inverters of kit devices supplied from vin. power_on has a second case in which vref and ibias rise from 12 to 15 us, after vin has reached its level at 10 us, and the detector's output stage holds the flag high while either is absent.
+     - own rows ``power_on_false_ready``, ``power_on_ready`` and ``power_on_output_error`` in both cases at every corner; the planted fault ``brown_out_tied_low`` ties the logic's flag input to vss and fails ``power_on_false_ready`` (ready before any strobe, 9.6 mV of error at tt in a ``signoff sim`` run on a patched copy)
+   * - DR23
+     - Drawing the gate net as one net across ea, cal_switches, pass_device and rzcz merges drive and gate, where the loop bench breaks the loop because the path from vout through Cf into fold_b crosses only there. A break at fb would miss that path (Cf at 1 pF alone costs the 10 mA margin at ss_cold). The model bench also forces inp, which exists in an extraction only if labelled.
+     - serious
+     - drive and gate stay two labelled pins of the drawn ldo_core, joined in talon_ldo, and every net between blocks that a bench forces or reads is labelled. Not built yet, because ldo_core is not drawn.
+     - not covered yet; planned as LVS of the top against ldo_core.spice with both ports, and the loop bench on the extracted top at ss_cold, 1 and 10 mA
+   * - DR24
+     - Five units with the tap unit in the middle contradict the divider's four equal units (one above the tap, three below). Five equal units give a ratio of 0.8 or 0.6, so vout would be 1.125 or 1.5 V, beyond the DAC's 16 mV or so of correction at vout, and four units in a row have no centre for the single top unit.
+     - moderate
+     - Eight half-length units, two above the tap and six below, placed as B B B A A B B B with end dummies. LVS merges series units. Not built yet, because the divider is not drawn.
+     - not covered yet; planned as the divider's own row on its ratio, and its LVS
+   * - DR25
+     - A common-centroid comparator pair needs two fingers a device, but its lvt devices are single 0.5 um fingers, kept small against kickback onto ea's output, and an lvt finger under 0.42 um has no model.
+     - moderate
+     - Single fingers side by side with dummies. Their offset (sigma about 19 mV) is divided by ea's gain to about 10 uV at ea's input. Not built yet, because the comparator is not drawn.
+     - not covered yet; planned as the comparator's LVS, and the calibrate bench at ss_cold and ff_hot on the drawn comparator
+   * - DR26
+     - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
+     - moderate
+     - The whole-circuit runs keep the 20 ns step ceiling of the calibrate bench. bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
+     - own row ``bo_hysteresis`` at every corner with 8 seeds, which the planted fault ``bo_hysteresis_open`` fails (2.1 mV with the switch's gate on vss, at tt in a ``signoff sim`` run on a patched copy); the user CPU time of ``time make test``, given in the README

@@ -1,6 +1,6 @@
 # talon-rail
 
-talon-rail is a capacitor-less 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C, and supplies 0 to 10 mA into 100 pF of on-chip decoupling with no off-chip capacitor. At every power-up it trims its error amplifier's offset by a successive-approximation search, so the output lands within 8 mV of 1.2 V.
+talon-rail is a capacitor-less 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C, and supplies 0 to 10 mA into 100 pF of on-chip decoupling with no off-chip capacitor. At every power-up it trims its error amplifier's offset by a successive-approximation search, so the output lands within 8 mV of 1.2 V. A brown-out flag holds the search in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, operating conditions, the power-up rule, results, the output error before and after trim, and the main curves.
 
@@ -15,6 +15,9 @@ A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz 
                           └──────┘ │  comparator ◄─ mid_ref     │ vout ── 100 pF, load
                          ea_out ───┴──► cmp ──► sar_cal         │
  fb ◄── divider 1.2 V to 0.9 V, bleeder ◄───────────────────────┘
+
+ vin ── divider ── tap ──┤+ brown_out ├── bo ──► sar_cal reset, brown_out port
+                 vref ───┤-           │
 ```
 
 ## Results
@@ -103,13 +106,16 @@ Other targets: `make crossings` runs each block's shortest bench at the corner c
 | clk | input | 2 MHz clock |
 | en | input | enable, low resets the calibration logic |
 | ready | output | high once calibration is done and vout is within 1 % of final |
+| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent |
 | trim4..trim0 | output | trim code found by the calibration |
 
-en must be held low until vin is within range after every supply loss. sar_cal has no power-on reset of its own, so a power-up with en already high could start in any state, including a finished one with a false ready.
+en may be tied high, because brown_out also serves as the power-on reset.
 
 ## Operation
 
-While en is low the pass gate is held at vin, ea's inputs are both at vref and the trim code is 16. After en rises and is synchronised, the search sets each trim bit from bit 4 down, waits three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after en. doc/logic.md gives the sequence and the logic's registers.
+While en is low or brown_out is high, the pass gate is held at vin, ea's inputs are both at vref and the trim code is 16. After the release (en rising with brown_out low, or brown_out falling with en high) is synchronised, the search sets each trim bit from bit 4 down, waits three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after the release. doc/logic.md gives the sequence and the logic's registers.
+
+The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po divider from vin with vref. brown_out rises when vin falls below about 1.42 V and falls when vin climbs above about 1.47 V, a hysteresis of about 50 mV, and it stays high at any supply too low for the comparator to decide. A supply dip below the trip level therefore resets the logic, turns the pass device off and drops ready, and a whole search runs again once vin is back. The thresholds follow vref, so they are only as good as the reference at that supply. The datasheet gives the figures, the dip and the power-up.
 
 ## Design documents
 
@@ -127,7 +133,7 @@ While en is low the pass gate is held at vin, ea's inputs are both at vref and t
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, ldo_core.spice (the analog core) and talon_ldo.spice (core and logic) |
+| spice/ | one hand-written subcircuit a block, ldo_core.spice (the analog core with the brown-out detector), sar_cal.spice (the logic's cosimulation device and its output inverters) and talon_ldo.spice (core and logic) |
 | rtl/ | sar_cal in SystemVerilog and its cosimulation wrapper |
 | tb/ | the logic's self-checking testbench and reset test |
 | flow/ | the OpenROAD flow of sar_cal on sky130hd |
@@ -137,5 +143,5 @@ While en is low the pass gate is held at vin, ea's inputs are both at vref and t
 | signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
 | model/ | talon_model.py, the model of the output error against trim code, and model_bench.py, the model bench that runs it against the whole circuit |
 | tests/ | pytest tests of the model's and the scripts' measurement code, with their cases in tests/cases/ |
-| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: two in the logic, two in schematic cells (the mux's body tie and a divider dummy wired into the string), one in the layout (a link between Rz's segments) and one in the model's replay, applied by a test |
+| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: three in the logic, three in schematic cells (the mux's body tie, a divider dummy wired into the string and the brown-out detector's hysteresis switch left open), one in talon_ldo (the logic's flag input tied low), one in the layout (a link between Rz's segments) and one in the model's replay, applied by a test |
 | scripts/ | set-up, the test command, the results table, the model statistics and the datasheet's plots |

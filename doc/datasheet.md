@@ -1,6 +1,6 @@
 # talon-rail datasheet
 
-talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed.
+talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed. A brown-out flag holds the calibration in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready.
 
 The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, compensated by a series Rz-Cz network from the pass gate to vin. A 5-bit current DAC steers current between ea's folding nodes, and a StrongARM comparator tells the calibration logic (sar_cal) on which side of mid-supply ea's open-loop output sits. The README gives the block diagram.
 
@@ -16,6 +16,7 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, co
 | clk | input | 2 MHz clock, rail to rail |
 | en | input | enable, active high; low resets the calibration logic and holds the pass gate at vin |
 | ready | output | high once calibration is done and vout is within 1 % of its final value |
+| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent |
 | trim4..trim0 | output | trim code found by the calibration, for test |
 
 ## Operating conditions
@@ -32,11 +33,34 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, co
 
 ## Power-up
 
-You must hold en low until vin is within its range, and again after every loss of supply. sar_cal has no power-on reset of its own and talon-rail has no brown-out detector, so a supply that dips and recovers while en is high leaves the logic and the trim code in an unknown state, possibly with a false ready. Drop en for at least one clock cycle to run the calibration again.
+en may be tied high. The brown-out flag is the power-on reset: while vin ramps up, brown_out stays high until vin passes the release level of about 1.47 V, and holds the calibration logic in reset as en low does. You can also drive en from the digital core and drop it for at least one clock cycle to run the calibration again.
 
-While en is low the pass gate is pulled to vin, ea's inputs are both held at vref and the trim code is 16. After en rises and is synchronised, the search sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after en. The core must stay in reset until ready is high.
+While the logic is in reset the pass gate is pulled to vin, ea's inputs are both held at vref and the trim code is 16. After en rises with brown_out low, or brown_out falls with en high, the release is synchronised and the search sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after the release. The core must stay in reset until ready is high.
 
 When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. This inrush peaks at 1.12 to 1.26 mA at 1 mA load over the four corners (1.15 mA at tt, 1.26 mA at ss_cold) and at 0.53 mA with no load at tt. At 10 mA the supply current rises straight to its steady 10.12 mA at tt with no peak above it. The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted core.
+
+## Brown-out flag
+
+The brown-out detector compares a tap of a res_high_po divider from vin with vref, in a continuous comparator biased from ibias. The divider holds 19 equal units (3.5 MOhm, 0.51 uA at 1.8 V) with twelve below the tap, so the flag rises when vin falls to 19/12 of vref (1.425 V). While the flag is high, a switch shorts the bottom unit, so vin must climb to 18/11 of vref (1.473 V) before the flag falls again. The output stage holds the flag high at any supply too low for the comparator to decide, and while vref or ibias is absent.
+
+| parameter | conditions | figure | limit |
+|---|---|---|---|
+| release level (flag falls) | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.474 V | 1.45 to 1.49 V |
+| trip level (flag rises) | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.418 to 1.425 V | at least 1.35 V |
+| hysteresis | release level above trip level, same ramps | 49.4 to 50.1 mV | at least 20 mV |
+| delay | vin falling from 1.8 to 1.2 V at 1 V/us, every corner | 0.31 to 0.38 us | at most 2 us |
+| flag on a power-up ramp | least brown_out/vin from 0.8 V to the release level, and to 1.8 V without vref or ibias, every corner | 0.996 | at least 0.9 |
+| supply current | vin at 1.8 V, tt | 0.85 uA (0.96 uA at ff_hot) | within the quiescent current |
+
+The figures are from `signoff sim` runs of bo_threshold and bo_delay at the four corners on 2026-12-25, with the detector's schematic. Because the thresholds are ratios of vref, they are only as good as the reference at that supply. A vref 1 % high raises both levels by 1 % (about 15 mV). A reference that is not yet settled when vin passes 1.47 V moves the release level with it, and the output stage keeps the flag high only while vref is below about one threshold voltage. The comparator's offset and the divider's mismatch add a spread of about 2 mV sigma at vin.
+
+A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At tt and 1 mA such a step moves the output by 25.6 mV at most, and the flag stays below 6 mV.
+
+If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.3 us after vin's return, with the output 0.92 mV from 1.2 V.
+
+At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.0 us after the start of the ramp, and 37.5 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from `signoff sim` runs of dip, line_step and power_on at tt on 2026-12-25, with ea, trim_dac, pass_device and rzcz extracted and the other blocks schematic.
+
+On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 1.45 mV of 1.2 V at ss_cold over 8 seeds, and the amplifier's tail and cascodes keep 119 and 103 mV above saturation there (`signoff sim` runs of supply_drift and ea_bias at ss_cold on 2026-12-25, extracted core).
 
 ## Results
 
@@ -81,12 +105,20 @@ The model (model/talon_model.py) computes the regulated output as vout = (vref +
 
 ## Rows not met
 
-Two rows are still missed and stand in signoff/pending. No release is cut while they do.
+Two rows are missed, and analysis with seven recorded attempts shows both out of reach in this architecture (doc/notes/loop2-gate-high-margin.md and doc/loop_sizing.md). They stand in signoff/pending and are printed as unmet with their best figures.
 
 | row | figure | limit | cause |
 |---|---|---|---|
-| gate_high_margin (own row, DR5) | -142.5 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. Seven sizings are recorded in doc/loop_sizing.md. |
-| regulates_load_range (own row) | 10.9 mV at ff_hot, no load | at most 8 mV | The same case: ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
+| gate_high_margin (own row, DR5) | -142.5 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
+| regulates_load_range (own row) | 10.9 mV at ff_hot, no load | at most 8 mV | The same case. ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
+
+At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch, in `signoff sim` runs of 2026-12-25 on the extracted core (the no-load figure is from the whole run):
+
+| load | 0 | 5 uA | 10 uA | 15 uA | 20 uA | 50 uA | 100 uA | 200 uA |
+|---|---|---|---|---|---|---|---|---|
+| output error | 10.9 mV | 9.64 mV | 8.66 mV | 7.87 mV | 7.23 mV | 5.10 mV | 3.98 mV | 3.48 mV |
+
+If the digital core can idle below 15 uA at high temperature on a fast part, a bleed of 15 uA on vout keeps the output within 8 mV.
 
 The stretch row on output noise (71.4 uV against 60 uV) is missed as well, and gates nothing.
 

@@ -52,14 +52,18 @@ A brown-out detector raises bo while vin is below its threshold, and bo also ser
 
 ## Cosimulation
 
-In ngspice, talon_ldo.spice runs sar_cal as a d_cosim device with Icarus (build/sar_cal.vvp, made by `make cosim`). rtl/sar_cal_cosim.sv gives d_cosim one input and one output vector. d_cosim maps the first node of each list to the top bit of the vector.
+In ngspice, spice/sar_cal.spice runs sar_cal as a d_cosim device with Icarus (build/sar_cal.vvp, made by `make cosim`), and talon_ldo.spice places it beside ldo_core. rtl/sar_cal_cosim.sv gives d_cosim one input and one output vector. d_cosim maps the first node of each list to the top bit of the vector.
 
 | vector | bits, first node first |
 |---|---|
-| digital_in[2:0] | clk, en, cmp |
+| digital_in[4:0] | clk, en, cmp, bo, powered |
 | digital_out[7:0] | cal_n, cmp_clk, ready, trim4_n, trim3, trim2, trim1, trim0 |
 
-cal and trim4 leave the wrapper inverted and pass through inverting dac_bridge models (out_low at the supply, out_high at 0 V). The bridges read 0 until Icarus first reports, so the analog operating point is then solved in the reset state (cal high, code 16). The input adc_bridge has one threshold at 0.75 V, because levels between two thresholds reach Icarus as x and double-clock the logic. The output bridges swing from 0 to {vdd} with 2 ns edges.
+cal and trim4 leave the wrapper inverted and are inverted back by d_inverter models in the event domain. The bridges read 0 until Icarus first reports, so the analog operating point is then solved in the reset state (cal high, code 16). The input adc_bridge has one threshold at 0.75 V, because levels between two thresholds reach Icarus as x and double-clock the logic.
+
+The wrapper is the model of the flip-flops' power-up, and sar_cal itself stays as it is synthesised. A second adc_bridge senses vin as powered, with its threshold at 0.9 V. While vin is below it, the flip-flops are taken as unable to hold their state, and the wrapper forces the state that does most harm: the search finished, cal low, ready high and a trim code drawn from a fixed seed (25). Only a reset clears it. While powered is low the wrapper also passes en as high, bo as low and the clock as stopped, so a flag that is already high when vin crosses 0.9 V reaches sar_cal as a rising edge. Icarus on its own would start every register at x, which the first reset clears, so a bench without this model passes whatever the detector does.
+
+Each of the eight outputs leaves its dac_bridge (0 to {vdd}, 2 ns edges) through two inverters of kit devices supplied from vin (pfet 1/0.15 and nfet 0.5/0.15, then pfet 2/0.15 and nfet 1/0.15), so its level follows vin through a dip or a power-up instead of the bridge's fixed level.
 
 ## Verification
 
