@@ -64,9 +64,12 @@ set out_mid = "$&out_mid"
 alter rclose = 1e12
 alter rforce = 1k
 
-* The input is carried as an offset from vref because "$&" keeps six digits, and a
-* microvolt moves ea's output by up to 2 mV. Each point below is an operating point, and
-* the gain is taken from a 1 mHz AC point with ea driving the pass gate.
+* The swing is read where the gain falls to half its mid-swing value, because ea's DC floor
+* reaches near ground while the gate draws no current. Each end is searched for rather than
+* swept, since every DC point here needs gmin stepping and costs a whole operating point.
+* The gain comes from a 1 mHz AC point with ea driving the pass gate.
+* Inputs are held as offsets from vref, because "$&" keeps six digits and one microvolt
+* moves ea's output by up to 2 mV.
 
 * bracket mid-supply within 8 mV of vref
 * The bracket is centred on vref, since at no load (ff_hot) ea may sit at its top rail,
@@ -83,6 +86,7 @@ let error = v(xcore.ea_out) - $out_mid
 set error_b = "$&error"
 
 * close in on mid-supply by regula falsi (Illinois), to 2 mV
+set searches_done = 0
 set kept = 0
 set steps = 0
 while $steps < 30
@@ -95,6 +99,8 @@ while $steps < 30
   let error = v(xcore.ea_out) - $out_mid
   set error_mid = "$&error"
   if abs(error) < 2e-3
+    let done = $searches_done + 1
+    set searches_done = "$&done"
     break
   end
   if error*($error_b) > 0
@@ -158,6 +164,8 @@ foreach side -1 1
     let error = ln(abs(v(xcore.ea_out)/v(xcore.inp))/$gain_half)
     set error_end = "$&error"
     if abs(error) < 2e-3
+      let done = $searches_done + 1
+    set searches_done = "$&done"
       break
     end
     if error*($error_b) > 0
@@ -203,8 +211,14 @@ echo "ea_gain_first = $gain_first"
 echo "ea_gain_last = $gain_last"
 echo "ea_low_v = $out_low"
 echo "ea_high_v = $out_high"
-echo "gate_low_margin_mv = $&gate_low_margin_mv"
-echo "gate_high_margin_mv = $&gate_high_margin_mv"
+
+* give the margins only when all three searches converged
+if $searches_done = 3
+  echo "gate_low_margin_mv = $&gate_low_margin_mv"
+  echo "gate_high_margin_mv = $&gate_high_margin_mv"
+else
+  echo "swing: a search ended after 30 steps without converging, margins not given"
+end
 .endc
 
 .end

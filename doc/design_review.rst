@@ -165,7 +165,7 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR22
      - The power_on bench passes whatever the detector does. Icarus starts at x and sees no reset edge, the bridges drive the logic's outputs at a fixed {vdd} from t = 0, and ibias and vref are full from t = 0. A detector whose flag stays low until 1.2 V still passes ready_before_cal, which is the false ready of DR12.
      - serious
-     - The cosimulation wrapper senses vin and, below 0.9 V, loads the adverse state (ready high, cal low, a seeded trim code of 25) that only a reset clears. Each logic output reaches ldo_core through two inverters of kit devices supplied from vin. power_on has a second case in which vref and ibias rise from 12 to 15 us, after vin has reached its level at 10 us, and the detector's output stage holds the flag high while either is absent.
+     - The cosimulation wrapper senses vin and, below 0.9 V, loads the adverse state (ready high, cal low, a seeded trim code of 25) that only a reset clears. Each logic output reaches ldo_core through two inverters of kit devices supplied from vin. power_on has a second case in which vref and ibias rise from 12 to 15 us, after vin has reached its level at 10 us, and the detector's output stage holds the flag high while either is absent. A 0.5 pF capacitor from vin to the flag carries it up on a fast ramp, because at ss_cold the long pull-ups alone reached it only at 1.17 V, after the logic holds state (doc/notes/brown-out-power-up-ss-cold.md).
      - own rows ``power_on_false_ready``, ``power_on_ready`` and ``power_on_output_error`` in both cases at every corner; the planted fault ``brown_out_tied_low`` ties the logic's flag input to vss and fails ``power_on_false_ready`` (ready before any strobe, 9.6 mV of error at tt in a ``signoff sim`` run on a patched copy)
    * - DR23
      - Drawing the gate net as one net across ea, cal_switches, pass_device and rzcz merges drive and gate, where the loop bench breaks the loop because the path from vout through Cf into fold_b crosses only there. A break at fb would miss that path (Cf at 1 pF alone costs the 10 mA margin at ss_cold). The model bench also forces inp, which exists in an extraction only if labelled.

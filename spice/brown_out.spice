@@ -65,6 +65,13 @@ xpull_bias stack2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 
 xweak_ref bo vref vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xweak_bias bo ibias vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* carry bo up with vin on a fast power-up
+* With vref or the bias absent, the long pull-ups above reach bo only from about 1.15 V at
+* ss_cold on a 10 us ramp, after the logic holds state at 0.9 V. 0.5 pF against the 30 fF on
+* bo, 20 fF of the port's load included, holds bo at 0.94 of vin on such a ramp, and at 0.9
+* with 50 fF on the port. On a 2 mV/us ramp the pull-ups alone hold bo.
+xcouple vin bo sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * wire loads
 cw_tap tap vss 2f
 cw_node_o node_o vss 2f

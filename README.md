@@ -106,7 +106,7 @@ Other targets: `make crossings` runs each block's shortest bench at the corner c
 | clk | input | 2 MHz clock |
 | en | input | enable, low resets the calibration logic |
 | ready | output | high once calibration is done and vout is within 1 % of final |
-| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent |
+| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent; at most 50 fF of load |
 | trim4..trim0 | output | trim code found by the calibration |
 
 en may be tied high, because brown_out also serves as the power-on reset.

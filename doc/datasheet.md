@@ -16,7 +16,7 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, co
 | clk | input | 2 MHz clock, rail to rail |
 | en | input | enable, active high; low resets the calibration logic and holds the pass gate at vin |
 | ready | output | high once calibration is done and vout is within 1 % of its final value |
-| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent |
+| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent; at most 50 fF of load |
 | trim4..trim0 | output | trim code found by the calibration, for test |
 
 ## Operating conditions
@@ -41,24 +41,24 @@ When cal falls, ea's output is released from its calibration level onto the pass
 
 ## Brown-out flag
 
-The brown-out detector compares a tap of a res_high_po divider from vin with vref, in a continuous comparator biased from ibias. The divider holds 19 equal units (3.5 MOhm, 0.51 uA at 1.8 V) with twelve below the tap, so the flag rises when vin falls to 19/12 of vref (1.425 V). While the flag is high, a switch shorts the bottom unit, so vin must climb to 18/11 of vref (1.473 V) before the flag falls again. The output stage holds the flag high at any supply too low for the comparator to decide, and while vref or ibias is absent.
+The brown-out detector compares a tap of a res_high_po divider from vin with vref, in a continuous comparator biased from ibias. The divider holds 19 equal units (3.5 MOhm, 0.51 uA at 1.8 V) with twelve below the tap, so the flag rises when vin falls to 19/12 of vref (1.425 V). While the flag is high, a switch shorts the bottom unit, so vin must climb to 18/11 of vref (1.473 V) before the flag falls again. The output stage holds the flag high at any supply too low for the comparator to decide, and while vref or ibias is absent. On a fast power-up a 0.5 pF capacitor from vin carries the flag up with vin before the comparator can decide, so the brown_out port must not be loaded with more than 50 fF. Buffer it if the core's reset net is larger.
 
 | parameter | conditions | figure | limit |
 |---|---|---|---|
-| release level (flag falls) | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.474 V | 1.45 to 1.49 V |
-| trip level (flag rises) | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.418 to 1.425 V | at least 1.35 V |
-| hysteresis | release level above trip level, same ramps | 49.4 to 50.1 mV | at least 20 mV |
-| delay | vin falling from 1.8 to 1.2 V at 1 V/us, every corner | 0.31 to 0.38 us | at most 2 us |
-| flag on a power-up ramp | least brown_out/vin from 0.8 V to the release level, and to 1.8 V without vref or ibias, every corner | 0.996 | at least 0.9 |
+| release level (flag falls) | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.475 V | 1.45 to 1.49 V |
+| trip level (flag rises) | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.417 to 1.425 V | at least 1.35 V |
+| hysteresis | release level above trip level, same ramps | 49.6 to 50.2 mV | at least 20 mV |
+| delay | vin falling from 1.8 to 1.2 V at 1 V/us, every corner | 0.33 to 0.41 us | at most 2 us |
+| flag on a power-up ramp | least brown_out/vin from 0.8 V to the release level, and to 1.8 V without vref or ibias, every corner | 0.997 | at least 0.9 |
 | supply current | vin at 1.8 V, tt | 0.85 uA (0.96 uA at ff_hot) | within the quiescent current |
 
 The figures are from `signoff sim` runs of bo_threshold and bo_delay at the four corners on 2026-12-25, with the detector's schematic. Because the thresholds are ratios of vref, they are only as good as the reference at that supply. A vref 1 % high raises both levels by 1 % (about 15 mV). A reference that is not yet settled when vin passes 1.47 V moves the release level with it, and the output stage keeps the flag high only while vref is below about one threshold voltage. The comparator's offset and the divider's mismatch add a spread of about 2 mV sigma at vin.
 
-A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At tt and 1 mA such a step moves the output by 25.6 mV at most, and the flag stays below 6 mV.
+A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At 1 mA such a step moves the output by 25.6 mV at tt and by 34.9 mV at ff_hot, and the flag stays below 25 mV.
 
-If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.3 us after vin's return, with the output 0.92 mV from 1.2 V.
+If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.8 us after vin's return, with the output 0.92 mV from 1.2 V. At ss_hot, where the dip starts from 1.5 V, it takes 24.4 us.
 
-At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.0 us after the start of the ramp, and 37.5 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from `signoff sim` runs of dip, line_step and power_on at tt on 2026-12-25, with ea, trim_dac, pass_device and rzcz extracted and the other blocks schematic.
+At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.0 us after the start of the ramp, and 38.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from `signoff sim` runs of dip, line_step and power_on at tt, ss_hot and ff_hot on 2026-12-25, with ea, trim_dac, pass_device and rzcz extracted and the other blocks schematic.
 
 On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 1.45 mV of 1.2 V at ss_cold over 8 seeds, and the amplifier's tail and cascodes keep 119 and 103 mV above saturation there (`signoff sim` runs of supply_drift and ea_bias at ss_cold on 2026-12-25, extracted core).
 
