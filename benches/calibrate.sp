@@ -40,11 +40,13 @@ rload vout 0 {1.2/max(iload, 1e-15)}
 .control
 set num_threads=1
 save v(vout) v(ready) v(xdut.cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch
-tran 20n 45u
+* ready rises at 24.5 us with the output within 0.1 uV of its value at 45 us, so the run stops
+* at 33 us
+tran 20n 33u
 
 * output and supply current over the last 5 us
-meas tran vout_mean avg v(vout) from=40u to=45u
-meas tran supply_mean avg vin#branch from=40u to=45u
+meas tran vout_mean avg v(vout) from=28u to=33u
+meas tran supply_mean avg vin#branch from=28u to=33u
 let vout_offset_mv = (vout_mean - 1.2) * 1000
 let vout_error_mv = abs(vout_offset_mv)
 let iq_ua = -supply_mean * 1e6
@@ -83,7 +85,7 @@ print vout_error_mv vout_offset_mv settle_us iq_ua trim_code vout_at_ready_mv in
 * of cal, which inrush_ma reads and which lasts well under 1 ns, is therefore not in the file.
 set waveform = $curplot
 setplot new
-let time = 20e-9 * vector(2251)
+let time = 20e-9 * vector(1651)
 setscale time
 let vout = interpolate({$waveform}.v(vout))
 let ready = interpolate({$waveform}.v(ready))

@@ -62,7 +62,7 @@ set offsets = ( )
 set bracketed = 1
 
 * The amplifier's gain makes a fine DC sweep converge point by point through gmin stepping,
-* so the crossing at each code is found by bisection on operating points instead.
+* so the crossing at each code is searched for on operating points instead.
 foreach code 16 0 31
   echo "searching code $code"
   if $code ge 16
@@ -83,34 +83,62 @@ foreach code 16 0 31
   end
 
   * check that the crossing lies within +-60 mV
-  alter vdiff dc = -60m
+  set low = -60e-3
+  set upper = 60e-3
+  alter vdiff dc = $low
   op
-  if v(ea_out) gt $level
+  let error = v(ea_out) - $level
+  set error_low = "$&error"
+  if error gt 0
     set bracketed = 0
   end
-  alter vdiff dc = 60m
+  alter vdiff dc = $upper
   op
-  if v(ea_out) lt $level
+  let error = v(ea_out) - $level
+  set error_upper = "$&error"
+  if error lt 0
     set bracketed = 0
   end
 
-  * halve the interval 22 times, to about 0.03 uV
-  set low = -60e-3
-  set upper = 60e-3
+  * close in by regula falsi (Illinois) until ea_out is within 0.5 mV of the level
+  * At the lowest gain (about 400) that leaves the crossing within about 1 uV.
+  set kept = 0
   set step = 0
-  while $step lt 22
-    let middle = ($low + $upper) / 2
+  set middle = 0
+  while $step lt 40
+    let step = $step + 1
+    set step = "$&step"
+    let middle = ($low * $error_upper - $upper * $error_low) / ($error_upper - $error_low)
     set middle = "$&middle"
     alter vdiff dc = $middle
     op
-    if v(ea_out) gt $level
-      set upper = "$middle"
-    else
-      set low = "$middle"
+    let error = v(ea_out) - $level
+    set error_middle = "$&error"
+    if abs(error) lt 0.5e-3
+      break
     end
-    let step = $step + 1
-    set step = "$&step"
+    if error gt 0
+      set upper = $middle
+      set error_upper = $error_middle
+      if $kept lt 0
+        let error = $error_low / 2
+        set error_low = "$&error"
+      end
+      set kept = -1
+    else
+      set low = $middle
+      set error_low = $error_middle
+      if $kept gt 0
+        let error = $error_upper / 2
+        set error_upper = "$&error"
+      end
+      set kept = 1
+    end
     destroy
+  end
+  echo "code $code: crossing found in $step steps"
+  if $step ge 40
+    set bracketed = 0
   end
   set offsets = ( $offsets $middle )
 end
@@ -126,7 +154,7 @@ if $bracketed eq 1
   echo "range_mv = $&range_mv"
   echo "offset_share = $&offset_share"
 else
-  echo "error: a crossing lies outside the +-60 mV search"
+  echo "error: a crossing lies outside the +-60 mV search, or its search did not converge"
 end
 .endc
 

@@ -55,7 +55,7 @@ The plan was read against the specification by readers who had no part in it. Ea
    * - DR9
      - The CPU budget of CI was short, and at 90 s a whole-circuit run CI would take 60 to 85 minutes on 2 cores.
      - moderate
-     - The calibrate run ends at 45 us and averages over 40 to 45 us, and each whole-circuit run is held near 45 s of CPU.
+     - The calibrate run ends at 33 us and averages over 28 to 33 us. ready rises at 24.5 us, and in every calibrate run of the whole run of 2026-12-25 the output and the supply current averaged over 28 to 33 us lay within 0.1 uV and 2 nA of their averages over 40 to 45 us. Each whole-circuit run is held near 25 s of CPU.
      - the whole CI run, timed
    * - DR10
      - ready rose at the close of calibration, 10 us before the output reached its band, so a core leaving reset on ready would start at 0 V.

@@ -142,6 +142,29 @@ module sar_cal_reset_tb;
         expect_search(where, ready, trim, release_edge, edge_at_close, edge_at_ready, strobes);
     endtask
 
+    // release, then reset by en or bo after each number of cycles, at two clock phases
+    task automatic reset_at_every_cycle(input bit by_bo);
+        string name = by_bo ? "bo rose" : "en fell";
+        for (int cycles = 0; cycles <= 50; cycles++) begin
+            for (int phase = 0; phase < 2; phase++) begin
+                forget = 1'b1;
+                #(phase == 0 ? 120.0 : 370.0);
+                forget = 1'b0;
+                if (by_bo) bo = 1'b0;
+                else en = 1'b1;
+                repeat (cycles) @(posedge clk);
+                #(phase == 0 ? 80.0 : 300.0);
+                if (by_bo) bo = 1'b1;
+                else en = 1'b0;
+                #(CHECK_NS) expect_reset($sformatf("%s after %0d cycles", name, cycles));
+
+                // hold reset with the clock running
+                repeat (2) @(posedge clk);
+                #(CHECK_NS) expect_reset($sformatf("%s after %0d cycles, held", name, cycles));
+            end
+        end
+    endtask
+
     initial begin
         int release_edge;
 
@@ -182,22 +205,7 @@ module sar_cal_reset_tb;
         $display("sar_cal_reset_tb: en falling at every cycle of the sequence");
 
         // drop en after each number of cycles, at two phases of the clock
-        for (int cycles = 0; cycles <= 50; cycles++) begin
-            for (int phase = 0; phase < 2; phase++) begin
-                forget = 1'b1;
-                #(phase == 0 ? 120.0 : 370.0);
-                forget = 1'b0;
-                en = 1'b1;
-                repeat (cycles) @(posedge clk);
-                #(phase == 0 ? 80.0 : 300.0);
-                en = 1'b0;
-                #(CHECK_NS) expect_reset($sformatf("en fell after %0d cycles", cycles));
-
-                // hold reset with the clock running
-                repeat (2) @(posedge clk);
-                #(CHECK_NS) expect_reset($sformatf("held after %0d cycles", cycles));
-            end
-        end
+        reset_at_every_cycle(1'b0);
 
         $display("sar_cal_reset_tb: search after the resets");
 
@@ -212,22 +220,7 @@ module sar_cal_reset_tb;
         bo = 1'b1;
         #(100.0);
         en = 1'b1;
-        for (int cycles = 0; cycles <= 50; cycles++) begin
-            for (int phase = 0; phase < 2; phase++) begin
-                forget = 1'b1;
-                #(phase == 0 ? 120.0 : 370.0);
-                forget = 1'b0;
-                bo = 1'b0;
-                repeat (cycles) @(posedge clk);
-                #(phase == 0 ? 80.0 : 300.0);
-                bo = 1'b1;
-                #(CHECK_NS) expect_reset($sformatf("bo rose after %0d cycles", cycles));
-
-                // hold reset with the clock running
-                repeat (2) @(posedge clk);
-                #(CHECK_NS) expect_reset($sformatf("bo held after %0d cycles", cycles));
-            end
-        end
+        reset_at_every_cycle(1'b1);
 
         $display("sar_cal_reset_tb: search after the bo resets");
 
