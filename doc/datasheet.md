@@ -37,7 +37,7 @@ en may be tied high. The brown-out flag is the power-on reset: while vin ramps u
 
 While the logic is in reset the pass gate is pulled to vin, ea's inputs are both held at vref and the trim code is 16. After en rises with brown_out low, or brown_out falls with en high, the release is synchronised and the search sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after the release. The core must stay in reset until ready is high.
 
-When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. This inrush peaks at 1.12 to 1.26 mA at 1 mA load over the four corners (1.15 mA at tt, 1.26 mA at ss_cold) and at 0.53 mA with no load at tt. At 10 mA the supply current rises straight to its steady 10.12 mA at tt with no peak above it. The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted core.
+When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. This inrush peaks at 1.15 to 1.26 mA at 1 mA load over the four corners (1.17 mA at tt, 1.26 mA at ss_cold) and at 0.53 mA with no load at tt. At 10 mA the supply current rises straight to its steady 10.12 mA at tt with no peak above it. The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted core.
 
 ## Brown-out flag
 
@@ -52,19 +52,19 @@ The brown-out detector compares a tap of a res_high_po divider from vin with vre
 | flag on a power-up ramp | least brown_out/vin from 0.8 V to the release level, and to 1.8 V without vref or ibias, every corner | 0.997 | at least 0.9 |
 | supply current | vin at 1.8 V, tt | 0.85 uA (0.96 uA at ff_hot) | within the quiescent current |
 
-The figures are from `signoff sim` runs of bo_threshold and bo_delay at the four corners on 2026-12-25, with the detector's schematic. Because the thresholds are ratios of vref, they are only as good as the reference at that supply. A vref 1 % high raises both levels by 1 % (about 15 mV). A reference that is not yet settled when vin passes 1.47 V moves the release level with it, and the output stage keeps the flag high only while vref is below about one threshold voltage. The comparator's offset and the divider's mismatch add a spread of about 2 mV sigma at vin.
+The figures are from the whole run that the Results section names, with the detector's schematic. Because the thresholds are ratios of vref, they are only as good as the reference at that supply. A vref 1 % high raises both levels by 1 % (about 15 mV). A reference that is not yet settled when vin passes 1.47 V moves the release level with it, and the output stage keeps the flag high only while vref is below about one threshold voltage. The comparator's offset and the divider's mismatch add a spread of about 2 mV sigma at vin.
 
 A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At 1 mA such a step moves the output by 25.6 mV at tt and by 34.9 mV at ff_hot, and the flag stays below 25 mV.
 
 If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.8 us after vin's return, with the output 0.92 mV from 1.2 V. At ss_hot, where the dip starts from 1.5 V, it takes 24.4 us.
 
-At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.0 us after the start of the ramp, and 38.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from `signoff sim` runs of dip, line_step and power_on at tt, ss_hot and ff_hot on 2026-12-25, with ea, trim_dac, pass_device and rzcz extracted and the other blocks schematic.
+At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.0 us after the start of the ramp, and 38.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from the same whole run, with ea, trim_dac, pass_device and rzcz extracted and the other blocks schematic.
 
-On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 1.45 mV of 1.2 V at ss_cold over 8 seeds, and the amplifier's tail and cascodes keep 119 and 103 mV above saturation there (`signoff sim` runs of supply_drift and ea_bias at ss_cold on 2026-12-25, extracted core).
+On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 5.0 mV of 1.2 V over the four corners and 8 seeds a corner (worst at ff_hot sample 1, 2.1 mV at tt), and at ss_cold the amplifier's tail and cascodes keep 119 and 103 mV above saturation at 1.45 V (the same whole run, extracted core).
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (07:21 UTC), unless a row names another run. ea, trim_dac, pass_device and rzcz are simulated from their extracted layouts (Magic, capacitance only) and the divider, bleeder, comparator, mid_ref and cal_switches from their schematics, so the view of a transistor figure is "extracted core" throughout. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
+Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (13:17 UTC), unless a row names another run. ea, trim_dac, pass_device and rzcz are simulated from their extracted layouts (Magic, capacitance only) and the divider, bleeder, comparator, mid_ref and cal_switches from their schematics, so the view of a transistor figure is "extracted core" throughout. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
 
 | parameter | conditions | figure | limit | where | view |
 |---|---|---|---|---|---|
@@ -72,18 +72,26 @@ Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 20
 | output error after calibration | 1 mA, every corner without mismatch | 2.98 mV worst, 0.92 mV at tt | at most 8 mV | ff_hot | extracted core, whole circuit |
 | output error after calibration | 0 and 10 mA, every corner without mismatch | 10.9 mV worst, 1.14 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted core, whole circuit, missed |
 | output within 1 % of final after en | every corner, 8 seeds at tt | 23.5 us | at most 40 us | every run | extracted core, whole circuit |
-| quiescent current after calibration | no load, tt | 116.0 uA | at most 120 uA | tt | extracted core, whole circuit |
-| quiescent current with the logic | no load, tt | 117.4 uA | at most 120 uA | tt | extracted core plus the routed logic's power report |
-| phase margin | 0, 0.1, 1 and 10 mA, every corner | 49.0 deg worst | at least 40 deg | ss_cold, 1 mA | extracted core, loop bench |
+| quiescent current after calibration | no load, tt | 116.8 uA | at most 120 uA | tt | extracted core, whole circuit |
+| quiescent current with the logic | no load, tt | 118.2 uA | at most 120 uA | tt | extracted core plus the routed logic's power report |
+| phase margin | 0, 0.1, 1 and 10 mA, every corner | 48.9 deg worst | at least 40 deg | ss_cold, 1 mA | extracted core, loop bench |
 | load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0084 % | at most 1 % | ss_cold | extracted core |
 | load step undershoot | 0.1 to 10 mA, 1 us edges | 177 mV worst, 137 mV at tt | at most 250 mV | ff_hot | extracted core |
 | load step overshoot | 10 to 0.1 mA, 1 us edges | 228 mV worst, 180 mV at tt | at most 250 mV | ff_hot | extracted core |
 | model against transistors | signed error after calibration, 4 seeds a corner | 0.145 mV worst | at most 2 mV | ff_hot sample 1 | model against the extracted core |
 | output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.4 uV worst, 67.6 uV at tt | at most 60 uV (stretch) | ss_hot | extracted core, missed |
 | supply rejection at 1 kHz | 1 mA | 50.9 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted core |
-| inrush when the loop closes | 1 mA | 1.26 mA worst, 1.15 mA at tt | none (stretch) | ss_cold | extracted core, whole circuit |
+| inrush when the loop closes | 1 mA | 1.26 mA worst, 1.17 mA at tt | none (stretch) | ss_cold | extracted core, whole circuit |
 | code held across temperature | found at -20 C, held at 85 C, 16 seeds | 1.74 mV | at most 8 mV | ss_cold sample 9 | extracted core |
 | code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.50 mV | at most 8 mV | ss_hot sample 15 | extracted core |
+| brown-out release level | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.475 V | 1.45 to 1.49 V (own row) | ss_cold sample 8 highest | detector schematic |
+| brown-out trip level | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.417 V lowest | at least 1.35 V (own row) | ss_hot sample 3 | detector schematic |
+| brown-out hysteresis | same ramps | 49.6 mV least | at least 20 mV (own row) | ff_hot sample 5 | detector schematic |
+| brown-out delay | vin falling at 1 V/us | 0.41 us worst | at most 2 us (own row) | ss_hot | detector schematic |
+| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 24.4 us worst, 23.8 us at tt, output error 2.98 mV worst | at most 40 us, 8 mV (own rows) | ss_cold and ss_hot | extracted core, whole circuit |
+| power-up with en tied high | vin ramped in 10 us, vref and ibias with vin or after it, every corner | no ready before five strobes, output error 2.98 mV worst | none before the search, 8 mV (own rows) | ff_hot | extracted core, whole circuit |
+| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 5.0 mV worst, 2.1 mV at tt | at most 8 mV (own row) | ff_hot sample 1 | extracted core, whole circuit |
+| line step | 1.5 to 1.95 V and back with 1 us edges, 1 mA | 34.9 mV worst, 25.6 mV at tt, flag never raised | flag never raised (own row), deviation none (stretch) | ff_hot | extracted core |
 
 The noise figure of a clocked circuit is an estimate: ngspice has no periodic noise analysis, so it comes from .noise of the core with the comparator's clock stopped, as it is after calibration. The README's results table lists every row of the sign-off, the project's own rows too.
 
