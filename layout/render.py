@@ -5,12 +5,14 @@ import sys
 
 import klayout.lay as lay
 
+from draw import CELLS
+
 SIZE = 400
 
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    names = sys.argv[1:] or ["ea", "trim_dac", "pass_device", "rzcz"]
+    names = sys.argv[1:] or CELLS
     layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     folder = os.path.join(root, "doc", "layout")
     os.makedirs(folder, exist_ok=True)
