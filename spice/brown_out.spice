@@ -26,9 +26,28 @@ xlow10 low9 low10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xlow11 low10 low11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xlow12 low11 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* end dummies
-xdummy1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-xdummy2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* dummies, one 100 um segment between every two units and one at each end
+* Each unit is drawn as two 100 um segments joined at the top.
+xdummy1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy3 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy4 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy5 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy6 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy7 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy8 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy9 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy10 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy11 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy12 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy13 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy14 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy15 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy16 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy17 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy18 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy19 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xdummy20 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * short the bottom unit while bo is high
 * Its 1.2 kOhm at ss_cold is under 1 % of the unit.
@@ -71,10 +90,5 @@ xweak_bias bo ibias vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.12
 * bo, 20 fF of the port's load included, holds bo at 0.94 of vin on such a ramp, and at 0.9
 * with 50 fF on the port. On a 2 mV/us ramp the pull-ups alone hold bo.
 xcouple vin bo sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* wire loads
-cw_tap tap vss 2f
-cw_node_o node_o vss 2f
-cw_good good vss 2f
 
 .ends brown_out

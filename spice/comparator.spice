@@ -53,16 +53,4 @@ xrst_nb hold_p hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xout_p out hold_n vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_n out hold_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cw_clk_p clk_p vss 3f
-cw_tail tail vss 2f
-cw_node_p node_p vss 1f
-cw_node_n node_n vss 1f
-cw_decide_p decide_p vss 2f
-cw_decide_n decide_n vss 2f
-cw_select_p select_p vss 1f
-cw_select_n select_n vss 1f
-cw_hold_p hold_p vss 2f
-cw_hold_n hold_n vss 2f
-
 .ends comparator

@@ -1,5 +1,8 @@
 * talon-rail analog core
 
+* drive (the isolation switch's output) and gate (the pass gate) are joined only in talon_ldo,
+* so the loop bench can break the loop where every path crosses.
+
 .subckt ldo_core vin vss vout vref ibias fb_tap fb_in drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo
 
 * error amplifier and offset trim
@@ -21,16 +24,5 @@ xcomparator vin vss ea_out mid cmp_clk cmp comparator
 
 * supply supervision
 xbrown_out vin vss vref ibias bo brown_out
-
-* estimated wire loads between blocks
-cw_inp inp vss 5f
-cw_ea_out ea_out vss 10f
-cw_gate gate vss 40f
-cw_fold_a fold_a vss 5f
-cw_fold_b fold_b vss 5f
-cw_mid mid vss 5f
-cw_fb_tap fb_tap vss 5f
-cw_vout vout vss 50f
-cw_bo bo vss 5f
 
 .ends ldo_core

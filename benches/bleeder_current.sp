@@ -1,0 +1,23 @@
+talon-rail bleeder sink current
+
+.include ../spice/bleeder.spice
+
+* output held at 1.2 V through a small series resistance
+vsupply vin 0 {vdd}
+voutput vout_source 0 1.2
+rout vout_source vout 10
+
+* 2 uA into a bias diode drawn as ea's
+ifeed vin ibias dc 2u
+xdiode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xdut vout 0 ibias bleeder
+
+.control
+set num_threads=1
+op
+let sink_ua = 1e6 * (v(vout_source) - v(vout)) / 10
+echo "sink_ua = $&sink_ua"
+.endc
+
+.end
