@@ -1,6 +1,5 @@
 talon-rail comparator decision at 1 mV overdrive
 
-.include ../spice/ldo_core.spice
 .include ../spice/comparator.spice
 
 .param half = {vdd / 2}

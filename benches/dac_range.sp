@@ -1,6 +1,5 @@
 talon-rail trim DAC range against ea offset
 
-.include ../spice/ldo_core.spice
 .include ../spice/ea.spice
 .include ../spice/trim_dac.spice
 .include ../spice/cal_switches.spice
@@ -38,6 +37,9 @@ vtrim0 trim0_source 0 0
 rtrim0 trim0_source trim0 1k
 
 * amplifier, DAC and everything on ea_out during calibration
+* The blocks are placed one by one, not as ldo_core, because this bench solves operating
+* points only, where the capacitance-only extraction of the top's wiring changes nothing, and
+* the whole core's operating points cost twice the CPU (doc/notes/dac-range-leaves.md).
 xea vin 0 inp vref ea_out ibias fold_a fold_b dac_bias vout ea
 xdac vin 0 dac_bias fold_a fold_b trim4 trim3 trim2 trim1 trim0 trim_dac
 xswitches vin 0 cal mux_out fb_in vref ea_out gate cal_switches

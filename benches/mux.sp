@@ -1,6 +1,5 @@
 talon-rail mux and isolation switch on-resistance
 
-.include ../spice/ldo_core.spice
 .include ../spice/cal_switches.spice
 
 * supply and calibration low

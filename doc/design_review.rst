@@ -146,7 +146,7 @@ The whole run of the first cut, a reading of its waveforms, and a reading of the
 Review of the brown-out flag and of the drawn core
 --------------------------------------------------
 
-The plan for the brown-out flag, the power-up and the drawing of the remaining leaves was read in the same way and gave six more cases. DR21, DR22 and DR26 are covered by the brown-out detector and its benches. DR23, DR24 and DR25 concern the leaves and the top cell that are not drawn yet, so their fixes are planned but not built, and the drawn core stands in ``signoff/pending`` until they are.
+The plan for the brown-out flag, the power-up and the drawing of the remaining leaves was read in the same way and gave six more cases. DR21, DR22 and DR26 are covered by the brown-out detector and its benches, and DR23 to DR25 by the drawn leaves and the drawn top cell, ldo_core, which every bench that holds the core now simulates from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -170,18 +170,18 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR23
      - Drawing the gate net as one net across ea, cal_switches, pass_device and rzcz merges drive and gate, where the loop bench breaks the loop because the path from vout through Cf into fold_b crosses only there. A break at fb would miss that path (Cf at 1 pF alone costs the 10 mA margin at ss_cold). The model bench also forces inp, which exists in an extraction only if labelled.
      - serious
-     - drive and gate stay two labelled pins of the drawn ldo_core, joined in talon_ldo, and every net between blocks that a bench forces or reads is labelled. Not built yet, because ldo_core is not drawn.
-     - not covered yet; planned as LVS of the top against ldo_core.spice with both ports, and the loop bench on the extracted top at ss_cold, 1 and 10 mA
+     - drive (the isolation switch's output) and gate (the pass device's and rzcz's) are two labelled pins of the drawn ldo_core, on separate met4 nets of its channel, joined only in talon_ldo. inp, ea_out, fold_b and mid carry plain labels in the top cell, and cal is a port.
+     - LVS of ldo_core against ``spice/ldo_core.spice`` with both ports, in ``signoff/ldo_core.toml``, whose planted layout fault ``drive_strapped_to_gate`` drops the switch's output onto the gate track and is caught by LVS; own row ``core_phase_margin`` on the extracted top at ss_cold and 1 mA (49.0 degrees in a ``signoff run`` of that configuration), and ``phase_margin`` at every load and corner in the whole run (57.8 degrees at ss_cold and 10 mA in a ``signoff sim`` run on the extracted top)
    * - DR24
      - Five units with the tap unit in the middle contradict the divider's four equal units (one above the tap, three below). Five equal units give a ratio of 0.8 or 0.6, so vout would be 1.125 or 1.5 V, beyond the DAC's 16 mV or so of correction at vout, and four units in a row have no centre for the single top unit.
      - moderate
-     - Eight half-length units, two above the tap and six below, placed as B B B A A B B B with end dummies. LVS merges series units. Not built yet, because the divider is not drawn.
-     - not covered yet; planned as the divider's own row on its ratio, and its LVS
+     - Eight half-length units (w = 2.85, l = 107.5), two above the tap and six below, placed as B B B A A B B B between end dummies, each unit one straight segment. The schematic lists the eight units, so the extracted divider carries each unit's own mismatch.
+     - own row ``divider_ratio_error`` in ``signoff/divider.toml`` at every corner (at most 1.4e-11 % in a ``signoff run`` of that configuration), its LVS, and ``model_output_error``, which the planted fault ``divider_dummy_in_string`` fails with the same slip in the netlist and in ``layout/divider.py``
    * - DR25
      - A common-centroid comparator pair needs two fingers a device, but its lvt devices are single 0.5 um fingers, kept small against kickback onto ea's output, and an lvt finger under 0.42 um has no model.
      - moderate
-     - Single fingers side by side with dummies. Their offset (sigma about 19 mV) is divided by ea's gain to about 10 uV at ea's input. Not built yet, because the comparator is not drawn.
-     - not covered yet; planned as the comparator's LVS, and the calibrate bench at ss_cold and ff_hot on the drawn comparator
+     - Single fingers side by side with dummy poly at both ends, in a core drawn mirror-symmetric about the tail, because 0.1 fF of imbalance on the pair's drains alone moves the decision by more than 1 mV (doc/notes/layout-comparator-symmetry.md). Their offset (sigma about 19 mV) is divided by ea's gain to about 10 uV at ea's input.
+     - the comparator's LVS in ``signoff/comparator.toml``; own rows ``comparator_resolves`` and ``comparator_decision_time`` on the extracted comparator; ``output_error`` and the calibrate rows at every corner on the extracted top
    * - DR26
      - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
      - moderate

@@ -27,9 +27,11 @@ def rows():
 
 
 def views():
-    """View that each bench simulates: the drawn cells it holds come from their extraction."""
+    """View that each bench simulates: a bench that holds the core simulates the drawn top, one that holds a leaf alone the leaf."""
     top = tomllib.loads(CONFIG.read_text())
-    drawn = [cell["name"] for cell in top.get("cell", []) if cell.get("layout")]
+    library = top.get("library", {})
+    drawn = list(library.get("cells", [])) if library.get("layout") else []
+    drawn += [cell["name"] for cell in top.get("cell", []) if cell.get("layout") and cell["name"] not in drawn]
     found = {}
     for bench in top.get("bench", []):
         if "deck" not in bench:
@@ -37,6 +39,9 @@ def views():
             found[bench["name"]] = ", ".join(held) if held else "none (logic)"
             continue
         deck = Path(bench["deck"]).read_text()
+        if "ldo_core" in drawn and ("spice/ldo_core.spice" in deck or "spice/talon_ldo.spice" in deck):
+            found[bench["name"]] = "ldo_core, the drawn top"
+            continue
         held = [name for name in drawn if f"spice/{name}.spice" in deck]
         found[bench["name"]] = ", ".join(held) if held else "none (schematic)"
     return found
