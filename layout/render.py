@@ -9,6 +9,9 @@ from draw import CELLS
 
 SIZE = 400
 
+# the top cell holds every leaf, so it gets a larger picture
+SIZES = {"ldo_core": 800}
+
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,7 +28,8 @@ def main():
         view.max_hier()
         view.zoom_fit()
         path = os.path.join(folder, name + ".png")
-        view.save_image(path, SIZE, SIZE)
+        size = SIZES.get(name, SIZE)
+        view.save_image(path, size, size)
         print(f"{name} -> {path}")
 
 

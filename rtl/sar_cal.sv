@@ -1,6 +1,6 @@
 // Offset calibration sequencer
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module sar_cal (
     input  logic       clk,

@@ -1,6 +1,6 @@
 // Cosimulation wrapper of sar_cal
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // d_cosim maps the first node of each port list in the a-device to the top bit
 // of the vector, so the node lists read [clk en cmp bo powered] and

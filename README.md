@@ -22,7 +22,7 @@ A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz 
 
 ## Results
 
-Every figure below is from `signoff` with the kit's models. The four drawn blocks (ea, trim_dac, pass_device and rzcz) are simulated from their extracted layouts (Magic, capacitance only) in every bench that holds them, as the last column says, and the other blocks (divider, bleeder, comparator, mid_ref, cal_switches) from their schematics. signoff's status reads "on the schematic" wherever a bench still holds a schematic block. The whole-circuit rows run talon_ldo with sar_cal in Icarus through ngspice's d_cosim. "At tt" is the typical corner (tt, 1.8 V, 27 C); "Worst" is over the corners tt, ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch samples where a row has them.
+Every figure below is from `signoff` with the kit's models. Every block is drawn, and each bench simulates what its last column says: a bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), with the real wiring of the gate, drive, ea_out, fold_b and vout nets, and a bench that holds one leaf alone simulates that leaf's extraction. The whole-circuit rows run talon_ldo with sar_cal in Icarus through ngspice's d_cosim. "At tt" is the typical corner (tt, 1.8 V, 27 C); "Worst" is over the corners tt, ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch samples where a row has them.
 
 <!-- results table, typed out by make results -->
 | Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |
@@ -88,7 +88,11 @@ Rows that are still missed are listed with their figures in signoff/pending, and
 
 ## Layout
 
-layout/draw.py draws the four blocks of the core that set its matching and its loop, with klayout.db, into build/gds (never committed). Each has its own sign-off configuration of kind analog, with DRC in the kit's KLayout and Magic decks, LVS by Magic and Netgen, and one row on a bench that holds only that block. Every bench of signoff/talon_rail.toml simulates these four from their extraction (Magic, capacitance only), and the other blocks from their schematics.
+Every block of the core is drawn with klayout.db by one file of layout/ for each cell, on the shared device drawing of layout/devices.py, and `make gds` writes the cells into build/gds (never committed). ldo_core is the top cell: it places the ten leaves in two rows on either side of a wiring channel and joins them by explicit straps, one met4 track a net in the channel, met3 and met2 drops from the pins that face it, and met5 over a leaf for a pin on its far edge. drive and gate stay two pins, joined only in talon_ldo, so the loop bench can break the loop there (DR23), and inp, ea_out, fold_b and mid carry labels for the benches that force or read them.
+
+The core measures 285.8 x 203.4 um, 0.058 mm2, and the calibration logic is routed apart from it (doc/logic.md). Each cell and the top have their own sign-off configuration of kind analog (signoff/CELL.toml), with DRC in the kit's KLayout and Magic decks, LVS by Magic and Netgen, and one row on a bench that holds only that cell. Every bench of signoff/talon_rail.toml that holds the core simulates the extraction of the drawn top (Magic, capacitance only), and a bench that holds one leaf alone simulates that leaf's extraction.
+
+![ldo_core](doc/layout/ldo_core.png)
 
 | cell | picture | size (um) | drawn as | own row, extracted figure at its worst corner |
 |---|---|---|---|---|
@@ -96,8 +100,15 @@ layout/draw.py draws the four blocks of the core that set its matching and its l
 | trim_dac | ![trim_dac](doc/layout/trim_dac.png) | 26.6 x 32.9 | 31 units in a 3 x 11 array inside a ring of dummies, point-symmetric so every bit's centroid is the centre | trim_dac_monotonic, 0.90 of a mean step at ss_cold (at least 0.5) |
 | pass_device | ![pass_device](doc/layout/pass_device.png) | 70.0 x 23.6 | 250 fingers of 10 um in two rows, gate bars at both ends of every finger joined by trunks at both ends, met2 rails 4 um wide for 10 mA at 85 C | full_load_current, 11.1 mA at ss_cold with 0.3 V dropout (at least 10) |
 | rzcz | ![rzcz](doc/layout/rzcz.png) | 114.6 x 137.2 | Rz in three straight segments joined on met1, Cz as four MIM units on one met3 plate | cz_at_gate, 24.7 pF at ff_hot (at least 20) |
+| divider | ![divider](doc/layout/divider.png) | 138.6 x 45.4 | eight units of 2.85 x 107.5 um laid flat in the order B B B A A B B B between end dummies (DR24), Cff on a MIM beside them | divider_ratio_error, 1.4e-11 % at ss_hot (at most 0.05 %) |
+| bleeder | ![bleeder](doc/layout/bleeder.png) | 6.4 x 12.7 | two fingers of 9 um over a p-tap | bleeder_sink_current, 54.2 uA at ss_cold, 40.7 uA at ff_hot (36 to 57 uA) |
+| comparator | ![comparator](doc/layout/comparator.png) | 28.2 x 12.0 | core mirrored about the tail, input pair as single 0.5 um lvt fingers with dummy poly at both ends (DR25), the cross-coupled nets swapping tracks at the centre | comparator_decision_in_strobe, 9.0 ns at ss_cold (at most 250 ns) |
+| mid_ref | ![mid_ref](doc/layout/mid_ref.png) | 26.3 x 57.1 | each leg as four 50 um segments interleaved with the other's between dummies, switches and buffers beside them, the hold capacitor on a MIM above | mid_level, 2.70 mV at ss_cold (at most 20 mV) |
+| cal_switches | ![cal_switches](doc/layout/cal_switches.png) | 20.6 x 27.1 | each lvt NMOS switch in its own p-well pocket inside deep n-well, its body strapped to the net it passes, each PMOS switch in a well tied to its body net | mux_on_resistance, 4346 Ohm at ss_cold (at most 5000 Ohm) |
+| brown_out | ![brown_out](doc/layout/brown_out.png) | 85.4 x 111.5 | 19 units of two 100 um segments with a dummy between every two, the seven units above the tap in the middle, the comparator's pair and loads side by side | bo_delay, 0.47 us at ss_hot (at most 2 us) |
+| ldo_core | top, above | 285.8 x 203.4 | the leaves in two rows on a met4 channel, drive and gate apart | core_phase_margin, 49.0 deg at ss_cold and 1 mA (at least 40 deg) |
 
-The figures are from `signoff run signoff/CELL.toml` on 2026-12-25. `make pictures` renders the pictures with layout/render.py.
+The figures are from the `signoff run` of each configuration in the clean-clone run that the Getting started section names. `make pictures` renders the pictures with layout/render.py.
 
 ## Getting started
 
@@ -158,10 +169,10 @@ The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po d
 | tb/ | the logic's self-checking testbench and reset test |
 | flow/ | the OpenROAD flow of sar_cal on sky130hd |
 | benches/ | ngspice decks of every row |
-| layout/ | draw.py, which draws ea, trim_dac, pass_device and rzcz, and render.py for their pictures |
+| layout/ | one file a cell, ldo_core.py for the top cell, devices.py with the shared device drawing, draw.py, which builds them all, and render.py for their pictures |
 | corners/ | the configuration of the corner crossings |
 | signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
 | model/ | talon_model.py, the model of the output error against trim code, and model_bench.py, the model bench that runs it against the whole circuit |
 | tests/ | pytest tests of the model's and the scripts' measurement code, with their cases in tests/cases/ |
-| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: three in the logic, three in schematic cells (the mux's body tie, a divider dummy wired into the string and the brown-out detector's hysteresis switch left open), one in talon_ldo (the logic's flag input tied low), one in the layout (a link between Rz's segments) and one in the model's replay, applied by a test |
+| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: three in the logic, three in drawn cells that patch the netlist and the layout alike so LVS still matches (the mux's body tie, a divider dummy wired into the string and the brown-out detector's hysteresis switch left open), one in talon_ldo (the logic's flag input tied low), two in the layout alone (a link between Rz's segments, and drive strapped to gate in the top cell) and one in the model's replay, applied by a test |
 | scripts/ | set-up, the test command, the results table, the model statistics and the datasheet's plots |

@@ -144,8 +144,22 @@ The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from 
 | supply rejection at 1 mA | ![supply rejection](datasheet/psr.png) |
 | output noise density at 1 mA, tt | ![noise](datasheet/noise_tt.png) |
 
-The drawn core is shown below, one picture a cell, as layout/render.py draws it from build/gds.
+## Layout
+
+The analog core is drawn as one cell, ldo_core, of 285.8 x 203.4 um (0.058 mm2), with every block of the regulator inside it. The calibration logic is routed apart on sky130_fd_sc_hd (doc/logic.md). ldo_core places the ten leaves in two rows, the amplifier, trim DAC, switches, comparator, bleeder and pass device below a wiring channel and the divider, brown-out detector, mid-supply reference and Rz-Cz network above it, and joins them by met4 tracks in the channel. Its ports are labelled where they sit on the leaves: vin and vout on the pass device's 4 um met2 rails, which carry the load current, vss on the met3 rail under the lower row, vref, ibias and gate on their met4 tracks, and the logic's nets on the switches', comparator's, trim DAC's and detector's met2 and met1 pins. drive and gate are separate ports, and you must join them outside the core, as talon_ldo does.
+
+![ldo_core](layout/ldo_core.png)
+
+The leaves are shown below, one picture a cell, as layout/render.py draws them from build/gds.
 
 | ea | trim_dac | pass_device | rzcz |
 |---|---|---|---|
 | ![ea](layout/ea.png) | ![trim_dac](layout/trim_dac.png) | ![pass_device](layout/pass_device.png) | ![rzcz](layout/rzcz.png) |
+
+| divider | brown_out | mid_ref | cal_switches |
+|---|---|---|---|
+| ![divider](layout/divider.png) | ![brown_out](layout/brown_out.png) | ![mid_ref](layout/mid_ref.png) | ![cal_switches](layout/cal_switches.png) |
+
+| comparator | bleeder |
+|---|---|
+| ![comparator](layout/comparator.png) | ![bleeder](layout/bleeder.png) |
