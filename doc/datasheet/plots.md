@@ -6,10 +6,10 @@ Every curve is simulated at transistor level. The last column gives the blocks s
 
 | Plot | Bench | Corner | Run folder | Extracted layout |
 |---|---|---|---|---|
-| [calibrate_tt.png](calibrate_tt.png) | calibrate | tt | build/signoff/talon_rail/spec/calibrate/tt | ea, trim_dac, pass_device, rzcz |
-| [loadstep_tt.png](loadstep_tt.png) | loadstep | tt | build/signoff/talon_rail/spec/loadstep/tt | ea, trim_dac, pass_device, rzcz |
-| [loadstep_ff_hot.png](loadstep_ff_hot.png) | loadstep | ff_hot | build/signoff/talon_rail/spec/loadstep/ff_hot | ea, trim_dac, pass_device, rzcz |
-| [loop_tt.png](loop_tt.png) | loop | tt | build/signoff/talon_rail/spec/loop/tt_iload_{0.0,0.0001,0.001,0.01} | ea, trim_dac, pass_device, rzcz |
-| [loop_ss_cold.png](loop_ss_cold.png) | loop | ss_cold | build/signoff/talon_rail/spec/loop/ss_cold_iload_{0.0,0.0001,0.001,0.01} | ea, trim_dac, pass_device, rzcz |
-| [psr.png](psr.png) | psr | tt, ss_cold, ss_hot, ff_hot | build/signoff/talon_rail/spec/psr/{tt,ss_cold,ss_hot,ff_hot} | ea, trim_dac, pass_device, rzcz |
-| [noise_tt.png](noise_tt.png) | noise | tt | build/signoff/talon_rail/spec/noise/tt | ea, trim_dac, pass_device, rzcz |
+| [calibrate_tt.png](calibrate_tt.png) | calibrate | tt | build/signoff/talon_rail/spec/calibrate/tt | ldo_core |
+| [loadstep_tt.png](loadstep_tt.png) | loadstep | tt | build/signoff/talon_rail/spec/loadstep/tt | ldo_core |
+| [loadstep_ff_hot.png](loadstep_ff_hot.png) | loadstep | ff_hot | build/signoff/talon_rail/spec/loadstep/ff_hot | ldo_core |
+| [loop_tt.png](loop_tt.png) | loop | tt | build/signoff/talon_rail/spec/loop/tt_iload_{0.0,0.0001,0.001,0.01} | ldo_core |
+| [loop_ss_cold.png](loop_ss_cold.png) | loop | ss_cold | build/signoff/talon_rail/spec/loop/ss_cold_iload_{0.0,0.0001,0.001,0.01} | ldo_core |
+| [psr.png](psr.png) | psr | tt, ss_cold, ss_hot, ff_hot | build/signoff/talon_rail/spec/psr/{tt,ss_cold,ss_hot,ff_hot} | ldo_core |
+| [noise_tt.png](noise_tt.png) | noise | tt | build/signoff/talon_rail/spec/noise/tt | ldo_core |
