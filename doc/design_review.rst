@@ -185,5 +185,5 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR26
      - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
      - moderate
-     - The calibrate run keeps its 20 ns step ceiling and stops at 33 us (DR9), which holds a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
+     - The calibrate run keeps its 20 ns step ceiling and stops at 33 us (DR9), which holds a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top a calibrate run at tt takes 16 to 19 s of CPU when rerun alone from its run folder, but the clean-clone run of 2026-12-25 (19:00 UTC) used 140.6 minutes of user CPU time, over the 110-minute budget, on a host whose speed moved by a factor of 2 within the hour (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
      - own row ``bo_hysteresis`` at every corner with 8 seeds, which the planted fault ``bo_hysteresis_open`` fails (2.1 mV with the switch's gate on vss, at tt in a ``signoff sim`` run on a patched copy); the user CPU time of ``time make test``, given in the README

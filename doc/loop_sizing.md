@@ -182,6 +182,10 @@ Figures of the chosen sizes (Cf 16 um, Rdeg 8 um, Rz 55 um, Cz units 50 x 66 um,
 
 The phase margin, Cz ratio and both load-step rows are met at every corner on the extracted core. The layout moved the worst phase margin from 45.1 to 49.0 degrees (ss_cold, 1 mA), because the extracted Cz is about 1 pF larger (layout-rzcz-cz-low-corner.md). The overshoot at ff_hot (228.4 mV) stays 3 mV over the 225 mV aimed at before layout and 22 mV inside the row's limit. gate_high_margin and regulates_load_range at ff_hot stay open, as recorded above.
 
+## Results on the drawn top
+
+With every leaf drawn and ldo_core drawn as the top cell, the gate, drive, fold_b, ea_out and vout nets carry their extracted wiring instead of the cw_ estimates. The whole run of 2026-12-25 (19:16 UTC, clean clone) read a worst phase margin of 49.0 degrees (ss_cold, 1 mA), 178.5 mV of undershoot and 228.3 mV of overshoot (ff_hot), and Cz over Cg of 11.7 (ff_hot), within 0.1 degree and 1.2 mV of the figures on the extracted core with schematic leaves. No row that was met before was missed on the drawn top, so no sizing was changed. gate_high_margin (-142.7 mV) and regulates_load_range (10.93 mV) stay open as recorded above.
+
 ## Results of the first cut
 
 Figures of the first cut's sizes (Rz 40, Rdeg 11, bleeder 18, Cff 0.5 pF, no Cf) from `signoff sim` on the schematic. The calibrate figures are at tt without mismatch.
