@@ -120,6 +120,12 @@ class Channel:
         strap(self.top, metal, [(x, y), (x, self.y[net])])
         self.land(net, x, metal)
 
+    def lift(self, net, x, start, stop):
+        """A met2 stub from a lower-row pin at start up to stop, clear of its leaf, then a drop to the track."""
+        strap(self.top, "met2", [(x, start), (x, stop)])
+        tower(self.top, x, stop, "met2", "met3")
+        self.rise(net, x, stop)
+
     def fall(self, net, x, y, metal="met2"):
         """A drop from a pin of the upper row at (x, y) down to the net's track."""
         strap(self.top, metal, [(x, y), (x, self.y[net])])
@@ -128,6 +134,12 @@ class Channel:
     def draw_tracks(self):
         for net, (low, high) in self.ends.items():
             strap(self.top, "met4", [(low, self.y[net]), (high, self.y[net])])
+
+
+def to_rail(top, x, y, rail):
+    """Drop a lower-row vss point on met2 to the met3 vss rail under the row."""
+    strap(top, "met2", [(x, y), (x, rail)])
+    tower(top, x, rail, "met2", "met3")
 
 
 def edge_pin(top, channel, net, placed, name, lower):
@@ -140,10 +152,7 @@ def edge_pin(top, channel, net, placed, name, lower):
     pin, bounds = placed.pin(name), placed.bounds
     x = pin.center().x
     if lower and abs(pin.top - bounds.top) < 0.05:
-        y = pin.top + 0.4
-        strap(top, "met2", [(x, pin.top - 0.4), (x, y)])
-        tower(top, x, y, "met2", "met3")
-        channel.rise(net, x, y)
+        channel.lift(net, x, pin.top - 0.4, pin.top + 0.4)
         return
     if not lower and abs(pin.bottom - bounds.bottom) < 0.05:
         channel.fall(net, x, pin.bottom + 0.4)
@@ -182,14 +191,11 @@ def join_ea(top, channel, ea, rail):
 
     # lift the vin bus over the folding sources
     point = ea.point(2.0, 41.8)
-    strap(top, "met2", [(point.x, point.y), (point.x, ea.bounds.top + 0.5)])
-    tower(top, point.x, ea.bounds.top + 0.5, "met2", "met3")
-    channel.rise("vin", point.x, ea.bounds.top + 0.5)
+    channel.lift("vin", point.x, point.y, ea.bounds.top + 0.5)
 
     point = ea.point(10.0, 0.145)
     via1(top, point.x, point.y)
-    strap(top, "met2", [(point.x, point.y), (point.x, rail)])
-    tower(top, point.x, rail, "met2", "met3")
+    to_rail(top, point.x, point.y, rail)
 
 
 def join_trim_dac(top, channel, dac, ea, rail):
@@ -207,13 +213,10 @@ def join_trim_dac(top, channel, dac, ea, rail):
 
     point = dac.point(6.0, 31.14)
     via1(top, point.x, point.y)
-    strap(top, "met2", [(point.x, point.y), (point.x, dac.bounds.top + 0.5)])
-    tower(top, point.x, dac.bounds.top + 0.5, "met2", "met3")
-    channel.rise("vin", point.x, dac.bounds.top + 0.5)
+    channel.lift("vin", point.x, point.y, dac.bounds.top + 0.5)
 
     point = dac.point(0.7, -1.2)
-    strap(top, "met2", [(point.x, point.y), (point.x, rail)])
-    tower(top, point.x, rail, "met2", "met3")
+    to_rail(top, point.x, point.y, rail)
 
 
 def join_pass_device(top, channel, device):
@@ -265,9 +268,7 @@ def draw(layout):
     # drop the lower row's bottom vss pins to the rail
     for name in RAIL_VSS:
         pin = lower[name].pin("vss")
-        x = pin.center().x
-        strap(top, "met2", [(x, pin.top - 0.4), (x, rail)])
-        tower(top, x, rail, "met2", "met3")
+        to_rail(top, pin.center().x, pin.top - 0.4, rail)
 
     # run the vss rail under the lower row and up to its track beside ea
     channel.rise("vss", lower["ea"].bounds.left - GAP / 2, rail)
