@@ -17,7 +17,7 @@ WIDTH = {"met1": 0.3, "met2": 0.3, "met3": 0.3, "met4": 0.5, "met5": 1.6}
 # Leaves of the two rows, left to right. The lower row's pins face up into the wiring
 # channel and the upper row's face down, so each leaf is mirrored where its pins need it.
 LOWER = [("comparator", db.DTrans.R0), ("cal_switches", db.DTrans.R0), ("bleeder", db.DTrans.R0), ("ea", db.DTrans.R0),
-         ("trim_dac", db.DTrans.R0), ("pass_device", db.DTrans.R0)]
+         ("trim_dac", db.DTrans.R0), ("pass_device", db.DTrans.R90)]
 UPPER = [("divider", db.DTrans.R90), ("brown_out", db.DTrans.M0), ("mid_ref", db.DTrans.R0), ("rzcz", db.DTrans.R0)]
 GAP = 3.0
 
@@ -220,22 +220,29 @@ def join_trim_dac(top, channel, dac, ea, rail):
 
 
 def join_pass_device(top, channel, device):
-    """Rise from the vin rail, the vout rail and the gate trunk at the pass device's top edge."""
-    edge = device.bounds.top
-    point = device.point(-3.1, 0)
-    tower(top, point.x, edge + 0.4, "met2", "met3")
-    box(top, "met2", point.x - 0.25, edge - 0.5, point.x + 0.25, edge + 0.4)
-    channel.rise("vin", point.x, edge + 0.4)
+    """Rise on met3 from the vin rail, the vout rail and the gate strap, over the pass device.
 
-    point = device.point(63.0, 0)
-    box(top, "met2", point.x - 1.5, edge - 1.5, point.x + 1.5, edge + 0.4)
-    tower(top, point.x, edge + 0.4, "met2", "met3")
-    channel.rise("vout", point.x, edge + 0.4)
+    The device is turned a quarter, so its vout rail runs along its top edge with the gate
+    strap below it, and its vin rail along its bottom edge. The pass device has no met3.
+    """
+    cell = device.cell.dbbox()
+    vin = device.pin("vin")
+    vout = device.pin("vout")
+    gate = device.pin("gate")
+    bar = device.point(0, cell.top - 0.415).x
 
-    point = device.point(-0.55, 0)
-    box(top, "met1", point.x - 0.15, edge - 0.5, point.x + 0.15, edge + 0.8)
-    tower(top, point.x, edge + 0.8, "met1", "met3")
-    channel.rise("gate", point.x, edge + 0.8)
+    # climb from the gate strap where it meets the upper gate bar, clear of the met2 strips
+    point = db.DPoint(bar, gate.center().y)
+    tower(top, point.x, point.y, "met1", "met3", {"met2": (0.28, 0.5)})
+    channel.rise("gate", point.x, point.y)
+
+    point = db.DPoint(bar + 6.0, vin.center().y)
+    tower(top, point.x, point.y, "met2", "met3")
+    channel.rise("vin", point.x, point.y)
+
+    point = db.DPoint(bar + 12.0, vout.center().y)
+    tower(top, point.x, point.y, "met2", "met3")
+    channel.rise("vout", point.x, point.y)
 
 
 def join_rzcz(top, channel, network):
@@ -284,9 +291,9 @@ def draw(layout):
 def label_ports(top, channel, lower, upper, rail):
     """Label the core's ports on their metal, and the inner nets that benches force or read."""
     device = lower["pass_device"]
-    for name, x in (("vin", -3.1), ("vout", 62.89)):
-        point = device.point(x, 0)
-        port(top, "met2", name, point.x - 1.0, device.bounds.bottom + 2.0, point.x + 1.0, device.bounds.bottom + 4.0)
+    for name in ("vin", "vout"):
+        pin = device.pin(name)
+        port(top, "met2", name, pin.left, pin.bottom, pin.right, pin.top)
     port(top, "met3", "vss", device.bounds.left - 20.0, rail - 0.25, device.bounds.left - 18.0, rail + 0.25)
     for net in ("vref", "ibias", "gate"):
         low, _ = channel.ends[net]

@@ -98,7 +98,7 @@ The core measures 285.8 x 203.4 um, 0.058 mm2, and the calibration logic is rout
 |---|---|---|---|---|
 | ea | ![ea](doc/layout/ea.png) | 44.5 x 43.2 | input pair as A B B A over B A A B with dummy poly at the ends, split tails on separate diffusions, Cf on the met3-met4 MIM | ea_open_loop_gain, 53.7 dB at ff_hot (at least 52) |
 | trim_dac | ![trim_dac](doc/layout/trim_dac.png) | 26.6 x 32.9 | 31 units in a 3 x 11 array inside a ring of dummies, point-symmetric so every bit's centroid is the centre | trim_dac_monotonic, 0.90 of a mean step at ss_cold (at least 0.5) |
-| pass_device | ![pass_device](doc/layout/pass_device.png) | 70.0 x 23.6 | 250 fingers of 10 um in two rows, gate bars at both ends of every finger joined by trunks at both ends, met2 rails 4 um wide for 10 mA at 85 C | full_load_current, 11.1 mA at ss_cold with 0.3 V dropout (at least 10) |
+| pass_device | ![pass_device](doc/layout/pass_device.png) | 42.5 x 51.5 | 50 fingers of 50 um in five groups of ten, each group between two well taps, gate bars at both ends joined by trunks at both sides, alternating vin and vout met2 strips over the fingers, met2 rails 5 um wide for 10 mA at 85 C; turned a quarter in the top | full_load_current, 10.7 mA at ss_cold with 0.3 V dropout (at least 10) |
 | rzcz | ![rzcz](doc/layout/rzcz.png) | 114.6 x 137.2 | Rz in three straight segments joined on met1, Cz as four MIM units on one met3 plate | cz_at_gate, 24.7 pF at ff_hot (at least 20) |
 | divider | ![divider](doc/layout/divider.png) | 138.6 x 45.4 | eight units of 2.85 x 107.5 um laid flat in the order B B B A A B B B between end dummies (DR24), Cff on a MIM beside them | divider_ratio_error, 1.4e-11 % at ss_hot (at most 0.05 %) |
 | bleeder | ![bleeder](doc/layout/bleeder.png) | 6.4 x 12.7 | two fingers of 9 um over a p-tap | bleeder_sink_current, 54.2 uA at ss_cold, 40.7 uA at ff_hot (36 to 57 uA) |

@@ -146,7 +146,7 @@ The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from 
 
 ## Layout
 
-The analog core is drawn as one cell, ldo_core, of 285.8 x 203.4 um (0.058 mm2), with every block of the regulator inside it. The calibration logic is routed apart on sky130_fd_sc_hd (doc/logic.md). ldo_core places the ten leaves in two rows, the amplifier, trim DAC, switches, comparator, bleeder and pass device below a wiring channel and the divider, brown-out detector, mid-supply reference and Rz-Cz network above it, and joins them by met4 tracks in the channel. Its ports are labelled where they sit on the leaves: vin and vout on the pass device's 4 um met2 rails, which carry the load current, vss on the met3 rail under the lower row, vref, ibias and gate on their met4 tracks, and the logic's nets on the switches', comparator's, trim DAC's and detector's met2 and met1 pins. drive and gate are separate ports, and you must join them outside the core, as talon_ldo does.
+The analog core is drawn as one cell, ldo_core, of 285.8 x 203.4 um (0.058 mm2), with every block of the regulator inside it. The calibration logic is routed apart on sky130_fd_sc_hd (doc/logic.md). ldo_core places the ten leaves in two rows, the amplifier, trim DAC, switches, comparator, bleeder and pass device below a wiring channel and the divider, brown-out detector, mid-supply reference and Rz-Cz network above it, and joins them by met4 tracks in the channel. Its ports are labelled where they sit on the leaves: vin and vout on the pass device's 5 um met2 rails, which carry the load current, vss on the met3 rail under the lower row, vref, ibias and gate on their met4 tracks, and the logic's nets on the switches', comparator's, trim DAC's and detector's met2 and met1 pins. drive and gate are separate ports, and you must join them outside the core, as talon_ldo does.
 
 ![ldo_core](layout/ldo_core.png)
 
