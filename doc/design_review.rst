@@ -171,7 +171,7 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
      - Drawing the gate net as one net across ea, cal_switches, pass_device and rzcz merges drive and gate, where the loop bench breaks the loop because the path from vout through Cf into fold_b crosses only there. A break at fb would miss that path (Cf at 1 pF alone costs the 10 mA margin at ss_cold). The model bench also forces inp, which exists in an extraction only if labelled.
      - serious
      - drive (the isolation switch's output) and gate (the pass device's and rzcz's) are two labelled pins of the drawn ldo_core, on separate met4 nets of its channel, joined only in talon_ldo. inp, ea_out, fold_b and mid carry plain labels in the top cell, and cal is a port.
-     - LVS of ldo_core against ``spice/ldo_core.spice`` with both ports, in ``signoff/ldo_core.toml``, whose planted layout fault ``drive_strapped_to_gate`` drops the switch's output onto the gate track and is caught by LVS; own row ``core_phase_margin`` on the extracted top at ss_cold and 1 mA (49.0 degrees in a ``signoff run`` of that configuration), and ``phase_margin`` at every load and corner in the whole run (57.8 degrees at ss_cold and 10 mA in a ``signoff sim`` run on the extracted top)
+     - LVS of ldo_core against ``spice/ldo_core.spice`` with both ports, in ``signoff/ldo_core.toml``, whose planted layout fault ``drive_strapped_to_gate`` drops the switch's output onto the gate track and is caught by LVS; own row ``core_phase_margin`` on the extracted top at ss_cold and 1 mA (48.8 degrees in a ``signoff run`` of that configuration), and ``phase_margin`` at every load and corner in the whole run (57.8 degrees at ss_cold and 10 mA in a ``signoff sim`` run on the extracted top)
    * - DR24
      - Five units with the tap unit in the middle contradict the divider's four equal units (one above the tap, three below). Five equal units give a ratio of 0.8 or 0.6, so vout would be 1.125 or 1.5 V, beyond the DAC's 16 mV or so of correction at vout, and four units in a row have no centre for the single top unit.
      - moderate
@@ -185,5 +185,5 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR26
      - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
      - moderate
-     - The calibrate run keeps its 20 ns step ceiling and stops at 33 us (DR9), which holds a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top a calibrate run at tt takes 16 to 19 s of CPU when rerun alone from its run folder, but the clean-clone run of 2026-12-25 (19:00 UTC) used 140.6 minutes of user CPU time, over the 110-minute budget, on a host whose speed moved by a factor of 2 within the hour (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
+     - The calibrate run keeps its 20 ns step ceiling and stops at 33 us (DR9), which holds a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder, and the clean-clone run of .ci/run of 2026-12-25 (21:21 UTC) used 61.7 minutes of user CPU time (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
      - own row ``bo_hysteresis`` at every corner with 8 seeds, which the planted fault ``bo_hysteresis_open`` fails (2.1 mV with the switch's gate on vss, at tt in a ``signoff sim`` run on a patched copy); the user CPU time of ``time make test``, given in the README

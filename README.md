@@ -27,52 +27,52 @@ Every figure below is from `signoff` with the kit's models. Every block is drawn
 <!-- results table, typed out by make results -->
 | Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |
 |---|---|---|---|---|---|---|
-| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.068 to 1.536 (8 samples) | 4.427 | ff_hot sample 1 | met | ldo_core, the drawn top |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.92 | 0.92 | tt | met | ldo_core, the drawn top |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.92 | 2.981 | ff_hot | met | ldo_core, the drawn top |
-| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 23.51 to 23.51 (8 samples) | 23.507 | ss_cold sample 7 | met | ldo_core, the drawn top |
+| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.056 to 1.577 (8 samples) | 4.081 | ff_hot sample 8 | met | ldo_core, the drawn top |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.916 | 0.916 | tt | met | ldo_core, the drawn top |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.916 | 2.966 | ff_hot | met | ldo_core, the drawn top |
+| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 23.51 to 23.51 (8 samples) | 23.507 | ss_cold sample 2 | met | ldo_core, the drawn top |
 | Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 116.4 | 116.44 | tt iload=0.0 | met | ldo_core, the drawn top |
-| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 68.93, 66.23, 55.58, 66.87 | 48.999 | ss_cold iload=0.001 | met | ldo_core, the drawn top |
-| Output at 10 mA against its value at 1 mA | at most 1 % | 0.01453 | 0.0084368 | ss_cold | met | ldo_core, the drawn top |
-| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 137.9 | 178.51 | ff_hot | met | ldo_core, the drawn top |
-| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180.1 | 228.27 | ff_hot | met | ldo_core, the drawn top |
-| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.001133 to 0.001422 (4 samples) | 0.21446 | ff_hot sample 2 | met | ldo_core |
-| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.363 | ss_hot | missed (stretch) | ldo_core, the drawn top |
-| Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.64 | 50.936 | ff_hot | met (stretch) | ldo_core, the drawn top |
+| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 69.34, 66.79, 55.4, 65.2 | 48.833 | ss_cold iload=0.001 | met | ldo_core, the drawn top |
+| Output at 10 mA against its value at 1 mA | at most 1 % | 0.01488 | 0.0077969 | ss_cold | met | ldo_core, the drawn top |
+| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 135.9 | 176.16 | ff_hot | met | ldo_core, the drawn top |
+| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 178.9 | 226.92 | ff_hot | met | ldo_core, the drawn top |
+| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0008942 to 0.001223 (4 samples) | 0.20974 | ff_hot sample 3 | met | ldo_core |
+| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.362 | ss_hot | missed (stretch) | ldo_core, the drawn top |
+| Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.64 | 50.953 | ff_hot | met (stretch) | ldo_core, the drawn top |
 | Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 244.3 | 244.31 | tt | met | none (logic) |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.095 | 0.095 | tt | met | none (logic) |
 | Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
-| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.138, 0.742 | 10.932 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
+| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.133, 0.738 | 10.096 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
 | The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 1 | tt sample 1 | met | ldo_core |
-| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9191 | 0.9191 | tt | met | ldo_core |
+| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9148 | 0.91477 | tt | met | ldo_core |
 | Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.166 | 1.1658 | tt | measured (stretch) | ldo_core, the drawn top |
 | Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 155 | 119.56 | ss_cold | met | ldo_core, the drawn top |
-| Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 89.87 | 108.28 | ss_cold | met | ldo_core, the drawn top |
-| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.248 | 9.2475 | tt | measured (stretch) | ldo_core, the drawn top |
+| Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 89.9 | 108.3 | ss_cold | met | ldo_core, the drawn top |
+| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.235 | 9.2346 | tt | measured (stretch) | ldo_core, the drawn top |
 | Untrimmed offset as a share of the trim DAC's half range, every sample | at most 1 | 0.001963 to 0.5405 (8 samples) | 0.57533 | ss_cold sample 7 | met | ea, trim_dac, pass_device, rzcz, comparator, mid_ref, cal_switches |
 | Sigma of the untrimmed offset as a share of the DAC's half range (four sigma within range) | sigma at most 0.25 | 0.1727 | 0.17996 | ss_cold, sigma of 8 samples | met | ea, trim_dac, pass_device, rzcz, comparator, mid_ref, cal_switches |
-| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 13.43 | 11.717 | ff_hot | met | ldo_core, the drawn top |
+| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 14.02 | 12.218 | ff_hot | met | ldo_core, the drawn top |
 | Feedback mux on-resistance at 0.9 V, which keeps the tap's pole far above the crossover (DR2, DR3) | at most 5000 Ohm | 436.5 | 4346.1 | ss_cold | met | cal_switches |
 | Comparator decides 1 mV of overdrive right in both polarities | at least 1 | 1 | 1 | tt | met | comparator |
 | Clock edge to output at 1 mV of overdrive, within the strobe's high phase | at most 250 ns | 2.294 | 9.072 | ss_cold | met | comparator |
-| Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 558.2 | 117.32 | ss_cold | met | ldo_core, the drawn top |
-| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 153.1 | -142.73 | ff_hot | missed | ldo_core, the drawn top |
-| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0 | 0 | tt | met | ldo_core, the drawn top |
-| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.2716 to 2.153 (16 samples) | 2.0565 | ss_cold hold_temp=85 sample 7 | met | ldo_core, the drawn top |
-| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.0829 to 1.6 (16 samples) | 1.9203 | ss_hot hold_temp=-20 sample 12 | met | ldo_core, the drawn top |
+| Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 554.3 | 114.16 | ss_cold | met | ldo_core, the drawn top |
+| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 157 | -138.19 | ff_hot | missed | ldo_core, the drawn top |
+| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0 | 0.001 | ff_hot | met | ldo_core, the drawn top |
+| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.3058 to 2.618 (16 samples) | 2.0615 | ss_cold hold_temp=85 sample 8 | met | ldo_core, the drawn top |
+| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.1249 to 1.28 (16 samples) | 1.1493 | ss_hot hold_temp=-20 sample 6 | met | ldo_core, the drawn top |
 | After vin dips to 1.2 V for 5 us, ready falls, a whole search runs again and ready rises | at least 1 | 1 | 1 | tt | met | ldo_core, the drawn top |
-| Output error at 1 mA after the search that follows a supply dip | at most 8 mV | 0.92 | 2.981 | ff_hot | met | ldo_core, the drawn top |
+| Output error at 1 mA after the search that follows a supply dip | at most 8 mV | 0.916 | 2.966 | ff_hot | met | ldo_core, the drawn top |
 | Time from vin's return after a dip to ready high with the output within 8 mV of 1.2 V | at most 40 us | 23.81 | 24.407 | ss_cold | met | ldo_core, the drawn top |
 | ready high before a whole search at a power-up with en tied high, vin ramped from 0 in 10 us (DR22) | at most 0 | 0, 0 | 0 | tt late_bias=0 | met | ldo_core, the drawn top |
 | ready high at the end of a power-up with en tied high | at least 1 | 1, 1 | 1 | tt late_bias=0 | met | ldo_core, the drawn top |
-| Output error at 1 mA after a power-up with en tied high | at most 8 mV | 0.92, 0.92 | 2.982 | ff_hot late_bias=0 | met | ldo_core, the drawn top |
-| Output error at 1.5 and 1.95 V, 1 mA, with the code found with vin held at 1.45 V (DR21) | at most 8 mV | 0.185 to 1.893 (8 samples) | 4.721 | ff_hot sample 7 | met | ldo_core, the drawn top |
+| Output error at 1 mA after a power-up with en tied high | at most 8 mV | 0.916, 0.916 | 2.966 | ff_hot late_bias=0 | met | ldo_core, the drawn top |
+| Output error at 1.5 and 1.95 V, 1 mA, with the code found with vin held at 1.45 V (DR21) | at most 8 mV | 0.212 to 1.87 (8 samples) | 4.251 | ff_hot sample 5 | met | ldo_core, the drawn top |
 | Calibration completes with vin held at 1.45 V, the lowest release level (DR21) | at least 1 | 1 to 1 (8 samples) | 1 | tt sample 1 | met | ldo_core, the drawn top |
 | Error amplifier tail Vds above Vdsat with vin at 1.45 V (DR21) | at least 50 mV | 151.7 | 119.12 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
-| Least Vds above Vdsat of the PMOS folding sources and cascodes with vin at 1.45 V (DR21) | at least 50 mV | 86.8 | 103.46 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
+| Least Vds above Vdsat of the PMOS folding sources and cascodes with vin at 1.45 V (DR21) | at least 50 mV | 86.84 | 103.46 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
 | Brown-out flag raised while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA | at most 0 | 0 | 0 | tt | met | ldo_core, the drawn top |
-| Output deviation while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA, for the datasheet | none (mV) | 25.3 | 25.295 | tt | measured (stretch) | ldo_core, the drawn top |
+| Output deviation while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA, for the datasheet | none (mV) | 25.2 | 25.201 | tt | measured (stretch) | ldo_core, the drawn top |
 | Supply at which the brown-out flag falls on a ramp up at 0.5 mV/us, every corner and mismatch sample | at least 1.45, at most 1.49 V | 1.468 to 1.48 (16 samples) | 1.48 | ss_hot sample 5 | met | brown_out |
 | Supply at which the brown-out flag rises on a ramp down at 0.5 mV/us, every corner and mismatch sample | at least 1.35 V | 1.418 to 1.429 (15 samples) | 1.4172 | ss_hot sample 4 | met | brown_out |
 | Release level above the trip level, both read on ramps slow enough that the comparator's delay adds nothing | at least 20 mV | 49.85 to 50.31 (8 samples) | 49.848 | tt sample 4 | met | brown_out |
@@ -106,7 +106,7 @@ The core measures 285.8 x 203.4 um, 0.058 mm2, and the calibration logic is rout
 | mid_ref | ![mid_ref](doc/layout/mid_ref.png) | 26.3 x 57.1 | each leg as four 50 um segments interleaved with the other's between dummies, switches and buffers beside them, the hold capacitor on a MIM above | mid_level, 2.70 mV at ss_cold (at most 20 mV) |
 | cal_switches | ![cal_switches](doc/layout/cal_switches.png) | 20.6 x 27.1 | each lvt NMOS switch in its own p-well pocket inside deep n-well, its body strapped to the net it passes, each PMOS switch in a well tied to its body net | mux_on_resistance, 4346 Ohm at ss_cold (at most 5000 Ohm) |
 | brown_out | ![brown_out](doc/layout/brown_out.png) | 85.4 x 111.5 | 19 units of two 100 um segments with a dummy between every two, the seven units above the tap in the middle, the comparator's pair and loads side by side | bo_delay, 0.47 us at ss_hot (at most 2 us) |
-| ldo_core | top, above | 285.8 x 203.4 | the leaves in two rows on a met4 channel, drive and gate apart | core_phase_margin, 49.0 deg at ss_cold and 1 mA (at least 40 deg) |
+| ldo_core | top, above | 285.8 x 203.4 | the leaves in two rows on a met4 channel, drive and gate apart | core_phase_margin, 48.8 deg at ss_cold and 1 mA (at least 40 deg) |
 
 The figures are from the `signoff run` of each configuration in the clean-clone run that the Getting started section names. `make pictures` renders the pictures with layout/render.py.
 
@@ -119,7 +119,7 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run`, which runs `make test`, took 29.1 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-25 (19:00 UTC), with 140.6 minutes of user CPU time. That is over the project's budget of 110 minutes of user CPU time, which is meant to keep CI within its 120 minutes on a 2-core host. The same host's speed moved by a factor of 2 within that hour: one run of the model bench at tt took 54 s of CPU alone at 19:28 and 108 s at 19:58, and an earlier clean-clone run of the same netlists used 200.8 minutes. A calibrate run at tt takes 16 to 19 s of CPU when run alone from its run folder, well under the 60 s that the plan allowed a whole-circuit run on the drawn top. The model bench takes the largest share, 17 runs of 150 to 300 s each under a whole run.
+`.ci/run`, which runs `make test`, took 10.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-25 (21:21 UTC), with 61.7 minutes of user CPU time, within the project's budget of 110 minutes. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 384 instances, 50 of them the pass device's fingers, and a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder, well under the 60 s that the plan allowed a whole-circuit run on the drawn top. With the pass device drawn as 250 fingers of 10 um the same clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
 
 Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 

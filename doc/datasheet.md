@@ -54,44 +54,44 @@ The brown-out detector compares a tap of a res_high_po divider from vin with vre
 
 The figures are from the whole run that the Results section names, on the detector's extracted layout. Because the thresholds are ratios of vref, they are only as good as the reference at that supply. A vref 1 % high raises both levels by 1 % (about 15 mV). A reference that is not yet settled when vin passes 1.47 V moves the release level with it, and the output stage keeps the flag high only while vref is below about one threshold voltage. The comparator's offset and the divider's mismatch add a spread of about 2 mV sigma at vin.
 
-A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At 1 mA such a step moves the output by 25.3 mV at tt and by 34.6 mV at ff_hot, and the flag stays below 25 mV.
+A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At 1 mA such a step moves the output by 25.2 mV at tt and by 34.4 mV at ff_hot, and the flag stays below 25 mV.
 
-If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.8 us after vin's return, with the output 0.92 mV from 1.2 V. At ss_hot, where the dip starts from 1.5 V, it takes 24.4 us.
+If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.8 us after vin's return, with the output 0.92 mV from 1.2 V. At ss_cold and ss_hot, where the dip starts from 1.5 V, it takes 24.4 us.
 
 At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.5 us after the start of the ramp, and 38.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from the same whole run, on the extracted top cell.
 
-On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 4.8 mV of 1.2 V over the four corners and 8 seeds a corner (4.72 mV worst at ff_hot sample 7, 1.9 mV at tt), and at ss_cold the amplifier's tail and cascodes keep 119 and 103 mV above saturation at 1.45 V (the same whole run, extracted top cell).
+On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 4.3 mV of 1.2 V over the four corners and 8 seeds a corner (4.25 mV worst at ff_hot sample 5, 1.87 mV at tt), and at ss_cold the amplifier's tail and cascodes keep 119 and 103 mV above saturation at 1.45 V (the same whole run, extracted top cell).
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (19:16 UTC), in a run of .ci/run on a clean clone, unless a row names another run. Every bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), and the brown-out rows simulate the detector's own extraction, so the view of a transistor figure is "extracted top" or "extracted detector". The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
+Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (21:21 UTC), in a run of .ci/run on a clean clone, unless a row names another run. Every bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), and the brown-out rows simulate the detector's own extraction, so the view of a transistor figure is "extracted top" or "extracted detector". The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
 
 | parameter | conditions | figure | limit | where | view |
 |---|---|---|---|---|---|
-| output error after calibration | 1 mA, every corner, 8 seeds a corner | 4.43 mV worst, 0.068 to 1.54 mV at tt | at most 8 mV | ff_hot sample 1 | extracted top, whole circuit with logic |
-| output error after calibration | 1 mA, every corner without mismatch | 2.98 mV worst, 0.92 mV at tt | at most 8 mV | ff_hot | extracted top, whole circuit |
-| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.93 mV worst, 1.14 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted top, whole circuit, missed |
+| output error after calibration | 1 mA, every corner, 8 seeds a corner | 4.08 mV worst, 0.056 to 1.58 mV at tt | at most 8 mV | ff_hot sample 8 | extracted top, whole circuit with logic |
+| output error after calibration | 1 mA, every corner without mismatch | 2.97 mV worst, 0.92 mV at tt | at most 8 mV | ff_hot | extracted top, whole circuit |
+| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.10 mV worst, 1.13 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted top, whole circuit, missed |
 | output within 1 % of final after en | every corner, 8 seeds a corner | 23.5 us | at most 40 us | every run | extracted top, whole circuit |
 | quiescent current after calibration | no load, tt | 116.4 uA | at most 120 uA | tt | extracted top, whole circuit |
 | quiescent current with the logic | no load, tt | 117.8 uA | at most 120 uA | tt | extracted top plus the routed logic's power report |
-| phase margin | 0, 0.1, 1 and 10 mA, every corner | 49.0 deg worst | at least 40 deg | ss_cold, 1 mA | extracted top, loop bench |
-| load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0084 % | at most 1 % | ss_cold | extracted top |
-| load step undershoot | 0.1 to 10 mA, 1 us edges | 179 mV worst, 138 mV at tt | at most 250 mV | ff_hot | extracted top |
-| load step overshoot | 10 to 0.1 mA, 1 us edges | 228 mV worst, 180 mV at tt | at most 250 mV | ff_hot | extracted top |
-| model against transistors | signed error after calibration, 4 seeds a corner | 0.214 mV worst | at most 2 mV | ff_hot sample 2 | model against the extracted top |
+| phase margin | 0, 0.1, 1 and 10 mA, every corner | 48.8 deg worst | at least 40 deg | ss_cold, 1 mA | extracted top, loop bench |
+| load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0078 % | at most 1 % | ss_cold | extracted top |
+| load step undershoot | 0.1 to 10 mA, 1 us edges | 176 mV worst, 136 mV at tt | at most 250 mV | ff_hot | extracted top |
+| load step overshoot | 10 to 0.1 mA, 1 us edges | 227 mV worst, 179 mV at tt | at most 250 mV | ff_hot | extracted top |
+| model against transistors | signed error after calibration, 4 seeds a corner | 0.210 mV worst | at most 2 mV | ff_hot sample 3 | model against the extracted top |
 | output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.4 uV worst, 67.6 uV at tt | at most 60 uV (stretch) | ss_hot | extracted top, missed |
-| supply rejection at 1 kHz | 1 mA | 50.9 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted top |
+| supply rejection at 1 kHz | 1 mA | 51.0 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted top |
 | inrush when the loop closes | 1 mA | 1.27 mA worst, 1.17 mA at tt | none (stretch) | ss_cold | extracted top, whole circuit |
-| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 2.06 mV | at most 8 mV | ss_cold sample 7 | extracted top |
-| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.92 mV | at most 8 mV | ss_hot sample 12 | extracted top |
+| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 2.06 mV | at most 8 mV | ss_cold sample 8 | extracted top |
+| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.15 mV | at most 8 mV | ss_hot sample 6 | extracted top |
 | brown-out release level | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.480 V | 1.45 to 1.49 V (own row) | ss_hot sample 5 highest | extracted detector |
 | brown-out trip level | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.417 V lowest | at least 1.35 V (own row) | ss_hot sample 4 | extracted detector |
 | brown-out hysteresis | same ramps | 49.8 mV least | at least 20 mV (own row) | tt sample 4 | extracted detector |
 | brown-out delay | vin falling at 1 V/us | 0.48 us worst | at most 2 us (own row) | ss_hot | extracted detector |
-| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 24.4 us worst, 23.8 us at tt, output error 2.98 mV worst | at most 40 us, 8 mV (own rows) | ss_cold and ss_hot | extracted top, whole circuit |
-| power-up with en tied high | vin ramped in 10 us, vref and ibias with vin or after it, every corner | no ready before five strobes, output error 2.98 mV worst | none before the search, 8 mV (own rows) | ff_hot | extracted top, whole circuit |
-| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 4.72 mV worst, 1.9 mV at tt | at most 8 mV (own row) | ff_hot sample 7 | extracted top, whole circuit |
-| line step | 1.5 to 1.95 V and back with 1 us edges, 1 mA | 34.6 mV worst, 25.3 mV at tt, flag never raised | flag never raised (own row), deviation none (stretch) | ff_hot | extracted top |
+| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 24.4 us worst, 23.8 us at tt, output error 2.97 mV worst | at most 40 us, 8 mV (own rows) | ss_cold and ss_hot | extracted top, whole circuit |
+| power-up with en tied high | vin ramped in 10 us, vref and ibias with vin or after it, every corner | no ready before five strobes, output error 2.97 mV worst | none before the search, 8 mV (own rows) | ff_hot | extracted top, whole circuit |
+| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 4.25 mV worst, 1.87 mV at tt | at most 8 mV (own row) | ff_hot sample 5 | extracted top, whole circuit |
+| line step | 1.5 to 1.95 V and back with 1 us edges, 1 mA | 34.4 mV worst, 25.2 mV at tt, flag never raised | flag never raised (own row), deviation none (stretch) | ff_hot | extracted top |
 
 The noise figure of a clocked circuit is an estimate: ngspice has no periodic noise analysis, so it comes from .noise of the core with the comparator's clock stopped, as it is after calibration. The README's results table lists every row of the sign-off, the project's own rows too.
 
@@ -103,9 +103,9 @@ Before trim, with the code held at 16, the output error is set by ea's input off
 |---|---|---|---|---|
 | tt | 32 | model, `make model-stats` of 2026-12-25 | +1.69 / 5.52 / +17.80 mV | +0.81 / 0.49 / +1.96 mV |
 | ff_hot | 32 | model, `make model-stats` of 2026-12-25 | +3.51 / 5.43 / +18.64 mV | +2.74 / 0.61 / +4.21 mV |
-| tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted top cell, whole circuit, whole run | not run | worst 4.43 mV (ff_hot sample 1) |
+| tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted top cell, whole circuit, whole run | not run | worst 4.08 mV (ff_hot sample 8) |
 
-At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.214 mV (ff_hot sample 2), and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0009 mV. The model's code equals the circuit's at every one of those seeds. The two model rows of the table above come from `make model-stats` before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted and the other leaves schematic, and were not run again on the drawn top. In that run seed 20 needs code 31 at both corners, the end of the trim range, and still ends within 2.3 mV. doc/model-stats.md gives the table as its script writes it.
+At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.210 mV (ff_hot sample 3), and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. The model's code equals the circuit's at every one of those seeds. The two model rows of the table above come from `make model-stats` before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted and the other leaves schematic, and were not run again on the drawn top. In that run seed 20 needs code 31 at both corners, the end of the trim range, and still ends within 2.3 mV. doc/model-stats.md gives the table as its script writes it.
 
 The model (model/talon_model.py) computes the regulated output as vout = (vref + vos(code, vg)) / beta, with beta the divider's ratio with its mismatch and vos ea's input offset at a code with its output at the pass gate's level vg. It replays the five decisions of the search on ea's output at each strobe against the comparator's trip level, reading that output from one transient of ea under the trial codes in turn, because near balance ea has not settled by the strobe (doc/notes/model-settling-limited-decisions.md). Every parameter comes from block runs of ldo_core at the same corner and seed.
 
@@ -117,10 +117,10 @@ Two rows are missed, and analysis with seven recorded attempts shows both out of
 
 | row | figure | limit | cause |
 |---|---|---|---|
-| gate_high_margin (own row, DR5) | -142.7 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
-| regulates_load_range (own row) | 10.9 mV at ff_hot, no load | at most 8 mV | The same case. ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
+| gate_high_margin (own row, DR5) | -138.2 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
+| regulates_load_range (own row) | 10.1 mV at ff_hot, no load | at most 8 mV | The same case. ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
 
-At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch, in `signoff sim` runs of 2026-12-25 before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted. They were not run again on the drawn top, whose no-load figure in the whole run is 10.93 mV against 10.9 mV then:
+At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch, in `signoff sim` runs of 2026-12-25 before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted. They were not run again on the drawn top, whose no-load figure in the whole run is 10.10 mV against 10.9 mV then:
 
 | load | 0 | 5 uA | 10 uA | 15 uA | 20 uA | 50 uA | 100 uA | 200 uA |
 |---|---|---|---|---|---|---|---|---|

@@ -184,7 +184,9 @@ The phase margin, Cz ratio and both load-step rows are met at every corner on th
 
 ## Results on the drawn top
 
-With every leaf drawn and ldo_core drawn as the top cell, the gate, drive, fold_b, ea_out and vout nets carry their extracted wiring instead of the cw_ estimates. The whole run of 2026-12-25 (19:16 UTC, clean clone) read a worst phase margin of 49.0 degrees (ss_cold, 1 mA), 178.5 mV of undershoot and 228.3 mV of overshoot (ff_hot), and Cz over Cg of 11.7 (ff_hot), within 0.1 degree and 1.2 mV of the figures on the extracted core with schematic leaves. No row that was met before was missed on the drawn top, so no sizing was changed. gate_high_margin (-142.7 mV) and regulates_load_range (10.93 mV) stay open as recorded above.
+With every leaf drawn and ldo_core drawn as the top cell, the gate, drive, fold_b, ea_out and vout nets carry their extracted wiring instead of the cw_ estimates. The whole run of 2026-12-25 (19:16 UTC, clean clone) read a worst phase margin of 49.0 degrees (ss_cold, 1 mA), 178.5 mV of undershoot and 228.3 mV of overshoot (ff_hot), and Cz over Cg of 11.7 (ff_hot), within 0.1 degree and 1.2 mV of the figures on the extracted core with schematic leaves. No row that was met before was missed on the drawn top, so no sizing was changed. gate_high_margin (-142.7 mV) and regulates_load_range (10.93 mV) stayed open as recorded above.
+
+The pass device was then drawn as 50 fingers of 50 um instead of 250 of 10 um, with the same width and length, to cut the instances of every whole-circuit run (doc/notes/layout-pass-device-wide-fingers.md). The kit's models give the wider fingers about 4 % less current at the same gate voltage (10.70 against 11.1 mA in full_load_current at ss_cold), which is closer to the schematic the loop was sized on. The whole run of 2026-12-25 (21:21 UTC, clean clone) read a worst phase margin of 48.8 degrees (ss_cold, 1 mA), 176.2 mV of undershoot and 226.9 mV of overshoot (ff_hot), Cz over Cg of 12.2 (ff_hot) and gate_low_margin 114.2 mV (ss_cold, against 117.3 mV). gate_high_margin (-138.2 mV) and regulates_load_range (10.10 mV) stay open.
 
 ## Results of the first cut
 

@@ -7,3 +7,5 @@ About 100 fF of it is the fringe between each poly finger and the li and met1 co
 Nothing in the pass device was changed for this. With the drawn pass device, the row needs Cz of at least 21.0 pF at ff_hot, which is more than the 20.7 pF of the enlarged rzcz units in layout-rzcz-cz-low-corner.md.
 
 The gate bars are now joined by a met1 trunk at each end of the rows, so no bar is fed from one end only. The drawn cell's whole wiring capacitance went from 864.6 to 869.3 fF (`signoff run signoff/pass_device.toml`), and the ten schematic groups are drawn as 250 fingers of 10 um in two rows of 125, which LVS merges into one device.
+
+The pass device has since been redrawn as 50 fingers of 50 um (layout-pass-device-wide-fingers.md), so the figures above describe the earlier cell.
