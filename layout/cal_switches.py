@@ -52,6 +52,20 @@ def region(*boxes):
     return shapes
 
 
+def drop_row(top, drops, row, nets, y, side, gate_net):
+    """Drop every column of a row at y, and bring its gate bar out to a drop right of the row."""
+    for x, net in zip(row["columns"], nets):
+        via1(top, x, y)
+        drops[net].append((x, y))
+    bar = row["bars"][side]
+    gate_x = snap(row["diff"][2] + 0.35)
+    bar_y = (bar[1] + bar[3]) / 2
+    box(top, "met1", bar[0], bar[1], gate_x + 0.13, bar[3])
+    via1(top, gate_x, bar_y)
+    drops[gate_net].append((gate_x, bar_y))
+    return bar, gate_x
+
+
 def draw(layout):
     top = layout.create_cell("cal_switches")
     drops = {net: [] for net in TRACKS}
@@ -112,16 +126,7 @@ def draw(layout):
         box(top, "met1", tap_middle - 0.115, strap - 0.15, row["columns"][0] + 0.13, strap + 0.15)
 
         # run the columns up, and the gate bar out to the right and up
-        metal_top = row["column_metal"][1]
-        for x, net in zip(row["columns"], nets):
-            via1(top, x, metal_top - 0.16)
-            drops[net].append((x, metal_top - 0.16))
-        bar = row["bars"]["bottom"]
-        gate_x = snap(diff[2] + 0.35)
-        bar_y = (bar[1] + bar[3]) / 2
-        box(top, "met1", bar[0], bar[1], gate_x + 0.13, bar[3])
-        via1(top, gate_x, bar_y)
-        drops[gate_net].append((gate_x, bar_y))
+        _, gate_x = drop_row(top, drops, row, nets, row["column_metal"][1] - 0.16, "bottom", gate_net)
         pocket_lines.append((row["columns"][0], gate_x))
         holes.append((hole_left, row["poly"][0] - 0.3, diff[2] + POCKET_MARGIN, diff[3] + POCKET_MARGIN))
         hole_left = diff[2] + POCKET_MARGIN + DIVIDER
@@ -150,15 +155,7 @@ def draw(layout):
         if index + 1 < len(pocket_lines) and diff[2] + 0.35 + LINE_PITCH > pocket_lines[index + 1][0]:
             raise ValueError(name + " does not fit between the pockets' lines")
         metal_bottom = row["column_metal"][0]
-        for x, net in zip(row["columns"], nets):
-            via1(top, x, metal_bottom + 0.16)
-            drops[net].append((x, metal_bottom + 0.16))
-        bar = row["bars"]["top"]
-        gate_x = snap(diff[2] + 0.35)
-        bar_y = (bar[1] + bar[3]) / 2
-        box(top, "met1", bar[0], bar[1], gate_x + 0.13, bar[3])
-        via1(top, gate_x, bar_y)
-        drops[gate_net].append((gate_x, bar_y))
+        bar, _ = drop_row(top, drops, row, nets, metal_bottom + 0.16, "top", gate_net)
 
         # tie the body through an n-tap above the gate bar
         cut = snap(bar[3] + 0.265)
