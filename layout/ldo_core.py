@@ -225,22 +225,17 @@ def join_pass_device(top, channel, device):
     The device is turned a quarter, so its vout rail runs along its top edge with the gate
     strap below it, and its vin rail along its bottom edge. The pass device has no met3.
     """
-    cell = device.cell.dbbox()
-    vin = device.pin("vin")
-    vout = device.pin("vout")
-    gate = device.pin("gate")
-    bar = device.point(0, cell.top - 0.415).x
+    gate = device.pin("gate").center()
 
-    # climb from the gate strap where it meets the upper gate bar, clear of the met2 strips
-    point = db.DPoint(bar, gate.center().y)
-    tower(top, point.x, point.y, "met1", "met3", {"met2": (0.28, 0.5)})
-    channel.rise("gate", point.x, point.y)
+    # climb from the gate pin, where the strap meets the upper gate bar clear of the met2 strips
+    tower(top, gate.x, gate.y, "met1", "met3", {"met2": (0.28, 0.5)})
+    channel.rise("gate", gate.x, gate.y)
 
-    point = db.DPoint(bar + 6.0, vin.center().y)
+    point = db.DPoint(gate.x + 6.0, device.pin("vin").center().y)
     tower(top, point.x, point.y, "met2", "met3")
     channel.rise("vin", point.x, point.y)
 
-    point = db.DPoint(bar + 12.0, vout.center().y)
+    point = db.DPoint(gate.x + 12.0, device.pin("vout").center().y)
     tower(top, point.x, point.y, "met2", "met3")
     channel.rise("vout", point.x, point.y)
 

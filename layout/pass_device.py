@@ -1,15 +1,20 @@
 # talon-rail pass device
 
 from devices import (
-    CUT, IMPLANT_AROUND_DIFF, NWELL_AROUND_DIFF, box, mos_row, port, sd_column, snap, via_column,
+    CUT, DIFF_AROUND_CUT, IMPLANT_AROUND_DIFF, NWELL_AROUND_DIFF, box, mos_row, port, sd_column, snap, via_column,
 )
+
+# The implants of a tap and its neighbouring group meet halfway across the gap between them.
+TAP_WIDTH = CUT + 2 * DIFF_AROUND_CUT
+TAP_GAP = 0.27
+IMPLANT_REACH = TAP_GAP / 2
 
 
 def tap_column(cell, x, bottom, top):
     """Draw a vertical well tap centred on x, contacted like a source column but 0.12 um inside its ends."""
-    half = CUT / 2 + 0.06
+    half = TAP_WIDTH / 2
     box(cell, "tap", x - half, bottom, x + half, top)
-    box(cell, "nsdm", x - half - 0.135, bottom - IMPLANT_AROUND_DIFF, x + half + 0.135, top + IMPLANT_AROUND_DIFF)
+    box(cell, "nsdm", x - half - IMPLANT_REACH, bottom - IMPLANT_AROUND_DIFF, x + half + IMPLANT_REACH, top + IMPLANT_AROUND_DIFF)
     sd_column(cell, x, bottom + 0.06, top - 0.06)
 
 
@@ -32,25 +37,24 @@ def draw(layout):
     # its current further than one strip on met1.
     strips = 8
     strip_gap = 0.4
-    tap_gap = 0.27
     top = layout.create_cell("pass_device")
 
     # draw the groups between well taps
     rows, taps, x = [], [], 0.0
     for index in range(groups + 1):
-        taps.append(snap(x + 0.145))
-        x = snap(x + 0.29 + tap_gap)
+        taps.append(snap(x + TAP_WIDTH / 2))
+        x = snap(x + TAP_WIDTH + TAP_GAP)
         if index == groups:
             break
         row = mos_row(top, "pfet", x, 0, finger_width, length, group_fingers)
         rows.append(row)
         right = row["diff"][2]
-        box(top, "psdm", right, -IMPLANT_AROUND_DIFF, right + 0.135, finger_width + IMPLANT_AROUND_DIFF)
-        box(top, "psdm", x - 0.135, -IMPLANT_AROUND_DIFF, x, finger_width + IMPLANT_AROUND_DIFF)
-        x = snap(right + tap_gap)
+        box(top, "psdm", right, -IMPLANT_AROUND_DIFF, right + IMPLANT_REACH, finger_width + IMPLANT_AROUND_DIFF)
+        box(top, "psdm", x - IMPLANT_REACH, -IMPLANT_AROUND_DIFF, x, finger_width + IMPLANT_AROUND_DIFF)
+        x = snap(right + TAP_GAP)
     for tap in taps:
         tap_column(top, tap, 0, finger_width)
-    right = taps[-1] + 0.145
+    right = taps[-1] + TAP_WIDTH / 2
     bars = rows[0]["bars"]
     bottom_edge = bars["bottom"][1] - 0.3
     top_edge = bars["top"][3] + 0.3
@@ -89,8 +93,9 @@ def draw(layout):
     box(top, "met2", vin_left, bottom_edge, vin_left + rail_width, top_edge)
     box(top, "met2", vout_left, bottom_edge, vout_left + rail_width, top_edge)
 
-    # label ports
+    # label ports, the gate where the right strap meets the upper bar, clear of the met2 strips
+    upper = bars["top"]
     port(top, "met2", "vin", vin_left, bottom_edge, vin_left + rail_width, bottom_edge + rail_width)
     port(top, "met2", "vout", vout_left, bottom_edge, vout_left + rail_width, bottom_edge + rail_width)
-    port(top, "met1", "gate", strap_left, top_edge - 1.0, strap_right, top_edge)
+    port(top, "met1", "gate", strap_left, upper[1], strap_right, upper[3])
     return top
