@@ -20,3 +20,7 @@ The top cell keeps its outline of 285.8 x 203.4 um and passes DRC and LVS (`sign
 A calibrate run at tt, rerun by hand from its run folder with SPICE_USERINIT_DIR set, took 15.9 s of user CPU against 37.4 s with the old cell, and printed an output of 1.200916 V against 1.200920 V and a supply current of 1117.21 uA against 1117.21 uA.
 
 full_load_current reads 10.70 mA at ss_cold, against 11.1 mA with 10 um fingers (`signoff run signoff/pass_device.toml`, extracted layout). The schematic's ten devices of 250 um read 10.62 mA (`signoff sim signoff/pass_device.toml pass_device_current --corner ss_cold --schematic`), so the kit's models give a narrow finger more current per micron than a wide one, and the drawn cell now sits closer to the schematic the loop was sized on. The row's limit is 10 mA. The cell's wiring capacitance went from 869.3 to 832.9 fF.
+
+## Tap contacts
+
+The first draw of the new cell contacted each well tap column like a source column, with its licons 0.06 um from the tap's ends. Magic then reported licon.7 (N-tap overlap of N-tap contact < 0.12 um in one direction) 48 times at the ends of the columns. The tap could not be lengthened, because the gate bars' poly contacts must stay 0.19 um from it (licon.14). The column's contacts now stop 0.12 um inside the tap's ends, and `signoff run signoff/pass_device.toml` reports no DRC violation.
