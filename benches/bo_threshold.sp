@@ -20,39 +20,40 @@ xbias_diode ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2
 vref_in vref_source 0 pwl(0 0.9 3405u 0.9 3407u 0 4345u 0 4347u 0.9 5285u 0.9 5287u 0)
 rref vref_source vref 1k
 
-xdut vin 0 vref ibias bo brown_out
+xdut vin 0 vref ibias bo bo_out brown_out
 
-* next stage, a minimum inverter on vin
-cload bo 0 20f
-xnext_p bo_n bo vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnext_n bo_n bo 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* logic input and wiring on the flag, 1 pF on the port
+cload_flag bo 0 5f
+cload bo_out 0 1p
+xnext_p logic_in bo vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnext_n logic_in bo 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * half of vin, the flag's crossing level
 ehalf half 0 vin 0 0.5
 
 .control
 set num_threads=1
-save vin bo half vsupply#branch
+save vin bo bo_out half vsupply#branch
 tran 0.1u 6200u 0 0.5u
 
 * supply current at 1.8 V before the ramp
 meas tran supply avg vsupply#branch from=10u to=20u
 let supply_ua = -1e6 * supply
 
-* thresholds, bo rising on the way down and falling on the way up
-meas tran rise_v find v(vin) when v(bo)=v(half) rise=1 from=20u to=1240u
-meas tran fall_v find v(vin) when v(bo)=v(half) fall=1 from=1240u to=2460u
+* thresholds at the port, rising on the way down and falling on the way up
+meas tran rise_v find v(vin) when v(bo_out)=v(half) rise=1 from=20u to=1240u
+meas tran fall_v find v(vin) when v(bo_out)=v(half) fall=1 from=1240u to=2460u
 let hysteresis_mv = 1000 * (fall_v - rise_v)
 
-* least bo/vin from 0.8 V to 10 mV under the release level with ibias and vref, and from
-* 0.8 V to 1.8 V with either absent
+* least of bo/vin and bo_out/vin from 0.8 V to 10 mV under the release level with ibias
+* and vref, and from 0.8 V to 1.8 V with either absent
 let window_top = fall_v - 0.01
 set window_top = "$&window_top"
 meas tran present_start when v(vin)=0.8 rise=1 from=2470u to=3380u
 meas tran present_stop when v(vin)=$window_top rise=1 from=2470u to=3380u
 set present_start = "$&present_start"
 set present_stop = "$&present_stop"
-let ratio = v(bo) / (v(vin) + 1e-6)
+let ratio = ((v(bo) lt v(bo_out)) * v(bo) + (v(bo) ge v(bo_out)) * v(bo_out)) / (v(vin) + 1e-6)
 meas tran ratio_present min ratio from=$present_start to=$present_stop
 meas tran neither_start when v(vin)=0.8 rise=1 from=3410u to=4320u
 meas tran no_ibias_start when v(vin)=0.8 rise=1 from=4350u to=5260u

@@ -12,6 +12,7 @@ talon-rail power-up calibration
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 .param iload=1m
 
@@ -30,7 +31,7 @@ ren en_src en 1k
 
 * regulator
 xdut vin 0 vout vref ibias clk en ready brown_out trim4 trim3 trim2 trim1 trim0 talon_ldo
-cbrown_out brown_out 0 20f
+cbrown_out brown_out 0 1p
 
 * load: 100 pF of core decoupling, and the core's current as a resistor
 * At iload = 0 the resistor is 1.2e15 Ohm (1 fA), so the load is left out without a division by zero.
@@ -39,14 +40,13 @@ rload vout 0 {1.2/max(iload, 1e-15)}
 
 .control
 set num_threads=1
-save v(vout) v(ready) v(xdut.cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch
-* ready rises at 24.5 us with the output within 0.1 uV of its value at 45 us, so the run stops
-* at 33 us
-tran 20n 33u
+save v(vout) v(ready) v(xdut.cal) v(xdut.ka_on) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch v.xdut.vkeep#branch
+* ready rises at 33.5 us with the output settled, so the run stops at 41 us
+tran 20n 41u
 
 * output and supply current over the last 5 us
-meas tran vout_mean avg v(vout) from=28u to=33u
-meas tran supply_mean avg vin#branch from=28u to=33u
+meas tran vout_mean avg v(vout) from=36u to=41u
+meas tran supply_mean avg vin#branch from=36u to=41u
 let vout_offset_mv = (vout_mean - 1.2) * 1000
 let vout_error_mv = abs(vout_offset_mv)
 let iq_ua = -supply_mean * 1e6
@@ -61,6 +61,10 @@ let ready_time = vecmin(time + (1 - ready_high))
 let outside = abs(v(vout) - vout_mean) gt (0.01 * vout_mean)
 let exit_time = vecmax(outside * time)
 let settle_us = ((ready_time + exit_time + abs(ready_time - exit_time)) / 2 - 1e-6) * 1e6
+
+* keep-alive's current from the rise of ready to the end
+meas tran keep_alive_mean avg v.xdut.vkeep#branch from=$&ready_time to=41u
+let keep_alive_ua = keep_alive_mean * 1e6
 
 * output at ready against the final mean
 meas tran vout_ready find v(vout) when v(ready)=0.7 rise=1
@@ -77,7 +81,17 @@ let inrush_ma = vecmax(-vin#branch * after_cal) * 1000
 * code held after calibration
 let trim_code = 16 * (v(trim4)[length(time) - 1] gt level) + 8 * (v(trim3)[length(time) - 1] gt level) + 4 * (v(trim2)[length(time) - 1] gt level) + 2 * (v(trim1)[length(time) - 1] gt level) + (v(trim0)[length(time) - 1] gt level)
 
-print vout_error_mv vout_offset_mv settle_us iq_ua trim_code vout_at_ready_mv inrush_ma
+* output from 8 us after en, while the keep-alive holds it through the search, until the end
+let holding = time ge 9e-6
+let hold_low_v = vecmin(v(vout) + 10 * (1 - holding))
+let hold_high_v = vecmax(v(vout) * holding)
+
+* ka_on must have fallen before ready rose
+let ka_high = v(xdut.ka_on) gt level
+let ka_end = vecmax(ka_high * time)
+let ka_before_ready = ka_end lt ready_time
+
+print vout_error_mv vout_offset_mv settle_us iq_ua keep_alive_ua trim_code vout_at_ready_mv inrush_ma hold_low_v hold_high_v ka_before_ready
 
 * write the start-up waveform for the datasheet
 * The run's own time steps would make a file of megabytes, so the curves are interpolated onto
@@ -85,7 +99,7 @@ print vout_error_mv vout_offset_mv settle_us iq_ua trim_code vout_at_ready_mv in
 * of cal, which inrush_ma reads and which lasts well under 1 ns, is therefore not in the file.
 set waveform = $curplot
 setplot new
-let time = 20e-9 * vector(1651)
+let time = 20e-9 * vector(2051)
 setscale time
 let vout = interpolate({$waveform}.v(vout))
 let ready = interpolate({$waveform}.v(ready))

@@ -11,6 +11,7 @@ talon-rail trim held across temperature
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 .param iload=1m
 .param hold_temp=85
@@ -40,7 +41,7 @@ rtrim0 trim0_src trim0 1k
 * temperature at which the code is held, as a node the control script can read
 vhold hold 0 {hold_temp}
 
-xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 
 * 100 pF on-chip load and 1.2 V / iload
 .include $ROOT/benches/load_100p.inc

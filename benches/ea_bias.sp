@@ -11,6 +11,7 @@ talon-rail error amplifier bias and slew
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 * supply, bias and reference
 vsupply vin 0 {vdd}
@@ -30,7 +31,7 @@ rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
 * loop closed, fb_tap on fb_in, ea's drive into the gate through a 0 V sense source
-xcore vin 0 vout vref ibias fb_tap fb_tap drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_tap drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 vsense drive gate 0
 
 * 100 pF on-chip load and load current

@@ -10,6 +10,7 @@ talon-rail line step with the brown-out detector
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 * supply steps from 1.5 to 1.95 V and back with 1 us edges
 vsupply vin 0 pwl(0 1.5 10u 1.5 11u 1.95 30u 1.95 31u 1.5)
@@ -30,7 +31,7 @@ rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
 * loop closed, fb_tap on fb_in
-xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 cbo bo 0 20f
 
 * 100 pF on-chip load and 1 mA

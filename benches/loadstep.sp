@@ -11,6 +11,7 @@ talon-rail load step
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 * supply, bias and reference
 vsupply vin 0 {vdd}
@@ -30,7 +31,7 @@ rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
 * loop closed, fb_tap on fb_in
-xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_tap gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 
 * 100 pF on-chip load and load current
 .include $ROOT/benches/load_100p.inc

@@ -11,6 +11,7 @@ talon-rail loop gain by double injection
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 .param iload=1m
 
@@ -31,7 +32,7 @@ rtrim2 low trim2 1k
 rtrim1 low trim1 1k
 rtrim0 low trim0 1k
 
-xcore vin 0 vout vref ibias fb_tap fb_tap drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb_tap fb_tap drive gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 
 * 100 pF on-chip load and load current
 .include $ROOT/benches/load_100p.inc

@@ -12,6 +12,7 @@ talon-rail power-up with en tied high
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 .param iload=1m
 .param late_bias=0
@@ -32,7 +33,7 @@ ren vin en 1k
 
 * regulator
 xdut vin 0 vout vref ibias clk en ready brown_out trim4 trim3 trim2 trim1 trim0 talon_ldo
-cbrown_out brown_out 0 20f
+cbrown_out brown_out 0 1p
 
 * 100 pF of core decoupling and the core's current as a resistor
 .include $ROOT/benches/load_100p.inc
@@ -41,7 +42,7 @@ rload vout 0 {1.2/iload}
 .control
 set num_threads=1
 save v(vout) v(vin) v(ready) v(brown_out) v(xdut.cmp_clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 50u
+tran 20n 60u
 
 * ready is judged once vin is 0.1 V above the level where the logic holds its state
 * Below 0.9 V the logic's model holds the adverse state on purpose, and ready follows vin there.
@@ -52,16 +53,17 @@ let first_ready = vecmin(time + (1 - ready_high))
 let points = length(time)
 let ready_seen = ready_high[points - 1]
 
-* comparator strobes before ready first rises
+* comparator strobes before ready first rises, rounded, because a mean times a count can land
+* just under a whole number
 let strobe = (v(xdut.cmp_clk) gt level) * judged
 let strobe_rise = strobe[1,points-1] * (1 - strobe[0,points-2])
 let strobe_time = time[1,points-1]
-let strobes_before_ready = mean(strobe_rise * (strobe_time lt first_ready)) * (points - 1)
+let strobes_before_ready = floor(mean(strobe_rise * (strobe_time lt first_ready)) * (points - 1) + 0.5)
 let ready_before_cal = strobes_before_ready lt 5
 
 * time of ready, output over the last 5 us
 let ready_us = first_ready * 1e6
-meas tran vout_mean avg v(vout) from=45u to=50u
+meas tran vout_mean avg v(vout) from=55u to=60u
 let vout_error_mv = abs(vout_mean - 1.2) * 1000
 
 * code held at the end

@@ -11,12 +11,13 @@ talon-rail trim found at the lowest release level, held over the supply range
 .include ../spice/mid_ref.spice
 .include ../spice/cal_switches.spice
 .include ../spice/brown_out.spice
+.include ../spice/keep_alive.spice
 
 .param iload=1m
 
 * supply held at 1.45 V, the lowest level at which the brown-out flag may release, then stepped
 * to 1.5 and 1.95 V with 1 us edges after ready
-vin vin_pin 0 pwl(0 1.45 26u 1.45 27u 1.5 33u 1.5 34u 1.95)
+vin vin_pin 0 pwl(0 1.45 35u 1.45 36u 1.5 42u 1.5 43u 1.95)
 rsupply vin_pin vin 0.2
 
 * reference and bias
@@ -33,10 +34,11 @@ ren en_src en 1k
 * core and logic as in talon_ldo
 * The logic's flag input is held low, as for a part whose flag releases at exactly 1.45 V, so
 * the search runs there whatever this seed's detector does. The detector is still in ldo_core.
-xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
-xlogic vin 0 clk en cmp released cal cmp_clk ready trim4 trim3 trim2 trim1 trim0 sar_cal
+xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out ka_on vin bleed_off ldo_core
+xlogic vin 0 clk en cmp released cal cmp_clk ready ka_on bleed_off trim4 trim3 trim2 trim1 trim0 sar_cal
 rreleased released 0 1k
 cbo bo 0 20f
+cbrown_out brown_out 0 1p
 cw_fb fb 0 5f
 
 * 100 pF of core decoupling and the core's current as a resistor
@@ -46,12 +48,12 @@ rload vout 0 {1.2/iload}
 .control
 set num_threads=1
 save v(vout) v(ready) v(vin)
-tran 20n 40u
+tran 20n 49u
 
 * output at the release level, then at 1.5 and 1.95 V
-meas tran vout_release avg v(vout) from=25u to=26u
-meas tran vout_low avg v(vout) from=31u to=33u
-meas tran vout_high avg v(vout) from=38u to=40u
+meas tran vout_release avg v(vout) from=34u to=35u
+meas tran vout_low avg v(vout) from=40u to=42u
+meas tran vout_high avg v(vout) from=47u to=49u
 let release_error_mv = abs(vout_release - 1.2) * 1000
 let low_error_mv = abs(vout_low - 1.2) * 1000
 let high_error_mv = abs(vout_high - 1.2) * 1000

@@ -1,8 +1,8 @@
 # talon-rail brown-out detector
 
 from devices import (
-    CUT, DIFF_AROUND_CUT, IMPLANT_AROUND_DIFF, NWELL_AROUND_DIFF, RES_HEAD, box, cap_mim_m3_1, mos_row,
-    port, res_high_po, snap, tap_column, tap_strip, via1, via2, via3,
+    CUT, DIFF_AROUND_CUT, IMPLANT_AROUND_DIFF, NWELL_AROUND_DIFF, RES_HEAD, box, cap_mim_m3_1, gate_bar,
+    inverter, mos_row, port, res_high_po, snap, tap_column, tap_strip, via1, via2, via3,
 )
 
 
@@ -16,8 +16,8 @@ SEGMENT_PITCH = 1.0
 UNITS_ABOVE = [12, 11, 10, 9, 8, 7, 6]
 UNITS_BELOW = [5, 4, 3, 2, 1, 0, 13, 14, 15, 16, 17, 18]
 
-# width of the device column right of the array
-COLUMN_WIDTH = 24.4
+# width of the device column right of the array, the port buffer at its right end
+COLUMN_WIDTH = 29.2
 
 
 def bar_via(cell, bar, x, away):
@@ -299,6 +299,63 @@ def draw(layout):
         horizontal("met2", turn, pin_x - 0.4, line + 0.185)
         vertical("met2", pin_x, turn - 0.15, pin_top, 0.8)
         port(top, "met2", name, pin_x - 0.4, pin_top - 0.8, pin_x + 0.4, pin_top)
+
+    # place the port buffer right of the risers, under the top plate's level
+    tap_cut = snap(cap_y + 2.0)
+    nmos_y = snap(tap_cut + CUT + DIFF_AROUND_CUT + 0.4)
+    pmos_y = nmos_y + 1.6
+    ntap_cut = snap(pmos_y + 2.0 + 0.4 + DIFF_AROUND_CUT)
+    first_x, second_x = x(25.6), x(27.56)
+    first_in, first_out = inverter(top, first_x, nmos_y, pmos_y)
+
+    # draw the second inverter as two fingers, gates joined between the rows
+    second_n = mos_row(top, "nfet", second_x, nmos_y, 1.0, 0.15, 2, bars=())
+    second_p = mos_row(top, "pfet", second_x, pmos_y, 2.0, 0.15, 2, bars=())
+    contact_x = second_x - 0.32
+    cut = snap(nmos_y + 1.0 + 0.13)
+    for gate in second_n["gates"]:
+        box(top, "poly", gate, nmos_y + 1.0, gate + 0.15, pmos_y)
+    box(top, "poly", contact_x, cut - 0.05, second_n["gates"][-1] + 0.15, cut + CUT + 0.05)
+    second_in = gate_bar(top, [contact_x], cut)
+    second_out = second_n["columns"][1]
+    metal("met1", second_out - 0.13, second_n["column_metal"][0], second_out + 0.13, second_p["column_metal"][1])
+    metal("met1", first_out - 0.13, second_in[1], second_in[2], second_in[3])
+
+    # tap the substrate below and the well above, and tie the sources to them
+    buffer_left, buffer_right = x(24.8), x(29.0)
+    buffer_vss = tap_strip(top, "ptap", buffer_left, tap_cut, buffer_right)
+    buffer_vin = tap_strip(top, "ntap", buffer_left, ntap_cut, buffer_right)
+    box(top, "nwell", buffer_left - NWELL_AROUND_DIFF, pmos_y - NWELL_AROUND_DIFF, buffer_right + NWELL_AROUND_DIFF, ntap_cut + CUT + DIFF_AROUND_CUT + NWELL_AROUND_DIFF)
+    for at in [first_x + DIFF_AROUND_CUT + CUT / 2] + second_n["columns"][::2]:
+        vertical("met1", at, buffer_vss[1], nmos_y + 0.3, 0.26)
+    vertical("met1", first_x + DIFF_AROUND_CUT + CUT / 2, pmos_y + 0.7, buffer_vin[3], 0.26)
+    for at in second_p["columns"][::2]:
+        vertical("met1", at, pmos_y + 1.7, buffer_vin[3], 0.26)
+
+    # run vss up the right edge from the lower strip
+    vertical("met1", x(24.95), low_strip[1], buffer_vss[3], 0.26)
+
+    # feed vin from the top plate, down to the well tap
+    supply_x = x(26.9)
+    supply_y = ntap_cut + CUT / 2
+    stack(supply_x, supply_y)
+    vertical("met3", supply_x, supply_y, cap_y + 8.0)
+    via3(top, supply_x, cap_y + 8.0)
+    horizontal("met4", cap_y + 8.0, plate.right - 1.0, supply_x + 0.165, 2.0)
+
+    # take bo from its line to the first gate
+    bo_y = (first_in[1] + first_in[3]) / 2
+    first_gate = (first_in[0] + first_in[2]) / 2
+    via1(top, first_gate, bo_y)
+    via2(top, bo_line, bo_y)
+    horizontal("met2", bo_y, bo_line, first_gate, 0.26)
+
+    # carry bo_out straight up to its pin beside bo's
+    out_y = (second_in[1] + second_in[3]) / 2
+    via1(top, second_out, out_y)
+    vertical("met2", second_out, out_y, pin_top - 2.25)
+    vertical("met2", second_out, pin_top - 2.25, pin_top, 0.8)
+    port(top, "met2", "bo_out", second_out - 0.4, pin_top - 0.8, second_out + 0.4, pin_top)
 
     # label vss on the bottom edge, and vin and bo on the top
     pin_bottom = low_strip[1] - 1.5

@@ -9,7 +9,7 @@ import klayout.db as db
 from devices import DBU
 
 # Leaves first, each a module of its own name; ldo_core places them
-CELLS = ["pass_device", "rzcz", "trim_dac", "ea", "divider", "bleeder", "comparator", "mid_ref", "cal_switches", "brown_out", "ldo_core"]
+CELLS = ["pass_device", "rzcz", "trim_dac", "ea", "divider", "bleeder", "comparator", "mid_ref", "cal_switches", "brown_out", "keep_alive", "ldo_core"]
 
 
 def main():

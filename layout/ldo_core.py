@@ -18,7 +18,8 @@ WIDTH = {"met1": 0.3, "met2": 0.3, "met3": 0.3, "met4": 0.5, "met5": 1.6}
 # channel and the upper row's face down, so each leaf is mirrored where its pins need it.
 LOWER = [("comparator", db.DTrans.R0), ("cal_switches", db.DTrans.R0), ("bleeder", db.DTrans.R0), ("ea", db.DTrans.R0),
          ("trim_dac", db.DTrans.R0), ("pass_device", db.DTrans.R90)]
-UPPER = [("divider", db.DTrans.R90), ("brown_out", db.DTrans.M0), ("mid_ref", db.DTrans.R0), ("rzcz", db.DTrans.R0)]
+UPPER = [("divider", db.DTrans.R90), ("keep_alive", db.DTrans.R0), ("brown_out", db.DTrans.M0), ("mid_ref", db.DTrans.R0),
+         ("rzcz", db.DTrans.R0)]
 GAP = 3.0
 
 # trim_dac sits 3 um low, so its folding buses meet ea's trunks below ea's Cf plate
@@ -28,14 +29,15 @@ DROP = {"trim_dac": 3.0}
 # pass_device and rzcz have inner pins and are joined by their own functions below
 LOWER_PINS = {"comparator": ["vin", "ea_out", "mid"], "cal_switches": ["vin", "inp", "vref", "ea_out", "cal"],
               "bleeder": ["ibias", "vout"]}
-UPPER_PINS = {"divider": ["vout", "vss"], "brown_out": ["vin", "vss", "vref", "ibias"], "mid_ref": ["vin", "mid", "cal", "vss"]}
+UPPER_PINS = {"divider": ["vout", "vss", "fb_tap"], "keep_alive": ["vss", "vout", "vref", "ibias", "fb_tap"],
+              "brown_out": ["vin", "vss", "vref", "ibias"], "mid_ref": ["vin", "mid", "cal", "vss"]}
 PIN_NAMES = {("comparator", "ea_out"): "inp", ("comparator", "mid"): "inn"}
 
 # lower-row leaves whose vss pin sits on the bottom edge, over the vss rail
 RAIL_VSS = ["bleeder", "comparator", "cal_switches"]
 
 # channel tracks on met4, bottom up
-TRACKS = ["gate", "vout", "vin", "vss", "ibias", "vref", "inp", "ea_out", "cal", "mid"]
+TRACKS = ["gate", "vout", "vin", "vss", "ibias", "vref", "inp", "ea_out", "cal", "mid", "fb_tap"]
 TRACK_PITCH = 1.2
 
 
@@ -297,9 +299,11 @@ def label_ports(top, channel, lower, upper, rail):
         label(top, "met4", net, channel.ends[net][0], channel.y[net])
     for placed, names in ((lower["trim_dac"], ["trim4", "trim3", "trim2", "trim1", "trim0"]),
                           (upper["divider"], ["fb_tap"]),
+                          (upper["keep_alive"], [("vin", "vin_keep"), "ka_on"]),
                           (lower["cal_switches"], ["fb_in", "cal", ("gate", "drive")]),
+                          (lower["bleeder"], [("off", "bleed_off")]),
                           (lower["comparator"], [("clk", "cmp_clk"), ("out", "cmp")]),
-                          (upper["brown_out"], ["bo"])):
+                          (upper["brown_out"], ["bo", ("bo_out", "brown_out")])):
         for name in names:
             pin_name, port_name = name if isinstance(name, tuple) else (name, name)
             found, metal = placed.pins(pin_name)[0]

@@ -4,13 +4,13 @@
 
 // d_cosim maps the first node of each port list in the a-device to the top bit
 // of the vector, so the node lists read [clk en cmp bo powered] and
-// [cal_n cmp_clk ready trim4_n trim3 trim2 trim1 trim0].
+// [cal_n cmp_clk ready ka_on bleed_off_n trim4_n trim3 trim2 trim1 trim0].
 // The outputs whose reset value is 1 leave inverted, because the bridges read 0
 // until Icarus first reports, and inverting bridges then give the reset state
 // from the first operating point.
 module sar_cal_cosim (
     input  logic [4:0] digital_in,
-    output logic [7:0] digital_out
+    output logic [9:0] digital_out
 );
 
     // Seed of the trim code that the registers hold after a supply loss
@@ -18,6 +18,7 @@ module sar_cal_cosim (
 
     logic       clk, en, cmp, bo, powered;
     logic       cal;
+    logic       bleed_off;
     logic [4:0] trim;
     logic [4:0] power_up_trim;
 
@@ -28,17 +29,20 @@ module sar_cal_cosim (
     // so a reset that is asserted when the supply rises reaches sar_cal as an edge, as it
     // would reach a flop that has just become able to hold its state.
     sar_cal core (
-        .clk    (clk & powered),
-        .en     (en | ~powered),
-        .bo     (bo & powered),
-        .cmp    (cmp),
-        .cal    (cal),
-        .cmp_clk(digital_out[6]),
-        .ready  (digital_out[5]),
-        .trim   (trim)
+        .clk      (clk & powered),
+        .en       (en | ~powered),
+        .bo       (bo & powered),
+        .cmp      (cmp),
+        .cal      (cal),
+        .cmp_clk  (digital_out[8]),
+        .ready    (digital_out[7]),
+        .ka_on    (digital_out[6]),
+        .bleed_off(bleed_off),
+        .trim     (trim)
     );
 
-    assign digital_out[7]   = ~cal;
+    assign digital_out[9]   = ~cal;
+    assign digital_out[5]   = ~bleed_off;
     assign digital_out[4]   = ~trim[4];
     assign digital_out[3:0] = trim[3:0];
 
@@ -50,15 +54,19 @@ module sar_cal_cosim (
     // load the adverse state while the supply is below the hold level
     // Icarus starts every register at x, which a reset clears at once. A flop that loses its
     // supply comes back in any state, so the state that does most harm is loaded instead: the
-    // search finished, cal low, ready high and a seeded code. Only a reset clears it.
+    // search finished, the loop closed, the keep-alive released, the bleeder on, ready high and
+    // a seeded code.
+    // Only a reset clears it.
     always @(powered or power_up_trim) begin
         if (powered !== 1'b1) begin
             force core.en_sync   = 2'b11;
             force core.phase     = 3'd4;
-            force core.count     = 5'd0;
+            force core.count     = 6'd0;
             force core.bit_index = 3'd0;
             force core.trim      = power_up_trim;
-            force core.cal       = 1'b0;
+            force core.open_loop = 1'b0;
+            force core.released  = 1'b1;
+            force core.bleeding  = 1'b1;
             force core.cmp_clk   = 1'b0;
             force core.ready     = 1'b1;
         end else begin
@@ -67,7 +75,9 @@ module sar_cal_cosim (
             release core.count;
             release core.bit_index;
             release core.trim;
-            release core.cal;
+            release core.open_loop;
+            release core.released;
+            release core.bleeding;
             release core.cmp_clk;
             release core.ready;
         end

@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 # Curve file that each bench writes into its run folder, and its header
 CURVES = {
     "calibrate": ("startup_wave.txt", ["time", "vout", "ready", "cal", "supply_current"]),
+    "dip": ("dip_wave.txt", ["time", "vin", "vout", "brown_out", "cal", "ready"]),
     "loadstep": ("loadstep_wave.txt", ["time", "vout", "load_current"]),
     "loop": ("loop_gain.txt", ["frequency", "gain_db", "phase_deg"]),
     "psr": ("psr_curve.txt", ["frequency", "rejection_db"]),
@@ -266,6 +267,22 @@ def draw_calibrate(plot, output):
     finish(figure, [voltages, current], plot, output)
 
 
+def draw_dip(plot, output):
+    curves = plot.sources[0].curves
+    time_us = curves["time"] * 1e6
+    sampled(plot, curves["time"])
+    figure, (supplies, logic) = figure_with(2)
+    supplies.plot(time_us, curves["vin"], label="vin")
+    supplies.plot(time_us, curves["vout"], label="vout")
+    supplies.set_ylabel("V", fontsize=8)
+    logic.plot(time_us, curves["brown_out"], label="brown_out")
+    logic.plot(time_us, curves["cal"], label="cal (internal)")
+    logic.plot(time_us, curves["ready"], label="ready")
+    logic.set_ylabel("V", fontsize=8)
+    logic.set_xlabel("time after t = 0 (us), en rises at 1 us", fontsize=8)
+    finish(figure, [supplies, logic], plot, output)
+
+
 def draw_loadstep(plot, output):
     curves = plot.sources[0].curves
     time_us = curves["time"] * 1e6
@@ -316,6 +333,8 @@ def plans(root):
     worst = worst_undershoot_corner(root)
     yield Plot("calibrate_tt", "Calibration and start-up, 1 mA", "calibrate", "tt",
                [Source(root, "calibrate", "tt", "tt")]), draw_calibrate
+    yield Plot("dip_tt", "Supply dip to 1.2 V for 5 us, 100 uA, keep-alive holding the output", "dip", "tt",
+               [Source(root, "dip", "tt_iload_0.0001", "tt")]), draw_dip
     for corner, title in [("tt", ""), (worst, ", corner of largest undershoot")]:
         yield Plot(f"loadstep_{corner}", f"Load step 0.1 to 10 mA and back, 1 us edges{title}", "loadstep", corner,
                    [Source(root, "loadstep", corner, corner)]), draw_loadstep

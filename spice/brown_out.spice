@@ -1,6 +1,6 @@
 * talon-rail brown-out detector
 
-.subckt brown_out vin vss vref ibias bo
+.subckt brown_out vin vss vref ibias bo bo_out
 
 * divide vin by 19 units, seven above the tap and twelve below
 * Equal units of 186 kOhm (3.5 MOhm, 0.51 uA at 1.8 V). The tap reaches 0.9 V at 1.425 V,
@@ -86,9 +86,17 @@ xweak_bias bo ibias vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.12
 
 * carry bo up with vin on a fast power-up
 * With vref or the bias absent, the long pull-ups above reach bo only from about 1.15 V at
-* ss_cold on a 10 us ramp, after the logic holds state at 0.9 V. 0.5 pF against the 30 fF on
-* bo, 20 fF of the port's load included, holds bo at 0.94 of vin on such a ramp, and at 0.9
-* with 50 fF on the port. On a 2 mV/us ramp the pull-ups alone hold bo.
+* ss_cold on a 10 us ramp, after the logic holds state at 0.9 V. The port is buffered, so bo
+* carries only its wiring, one logic input and the buffer's first gate, and 0.5 pF holds it
+* at 0.94 of vin on such a ramp. On a 2 mV/us ramp the pull-ups alone hold bo.
 xcouple vin bo sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* buffer bo to the port from vin, for 1 pF outside
+* bo's own edge takes about 110 ns at ss_cold. The first stage squares it, and the second
+* drives 1 pF in under 20 ns.
+xbuffer_p1 bo_n bo vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_n1 bo_n bo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuffer_p2 bo_out bo_n vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_n2 bo_out bo_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends brown_out

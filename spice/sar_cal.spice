@@ -1,6 +1,6 @@
 * talon-rail calibration logic for cosimulation
 
-.subckt sar_cal vin vss clk en cmp bo cal cmp_clk ready trim4 trim3 trim2 trim1 trim0
+.subckt sar_cal vin vss clk en cmp bo cal cmp_clk ready ka_on bleed_off trim4 trim3 trim2 trim1 trim0
 
 * logic inputs
 * The thresholds are one level because a band between them reads as x in
@@ -16,19 +16,20 @@ asar_supply [vin] [powered_d] sar_supply
 
 * calibration sequencer
 * d_cosim maps the first node of a list to the top bit of its vector.
-asar [clk_d en_d cmp_d bo_d powered_d] [cal_n_d cmp_clk_d ready_d trim4_n_d trim3_d trim2_d trim1_d trim0_d] sar_logic
+asar [clk_d en_d cmp_d bo_d powered_d] [cal_n_d cmp_clk_d ready_d ka_on_d bleed_off_n_d trim4_n_d trim3_d trim2_d trim1_d trim0_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_cal.vvp"]
 
-* cal and trim4 arrive inverted and are inverted back in the event domain, so the operating
-* point, solved before the logic first reports, is the reset state. A bridge with out_low
+* cal, bleed_off and trim4 arrive inverted and are inverted back in the event domain, so the
+* operating point, solved before the logic first reports, is the reset state. A bridge with out_low
 * above out_high would do the same but switches in femtoseconds, whatever its t_fall.
 asar_cal_n cal_n_d cal_d sar_inverter
+asar_bleed_off_n bleed_off_n_d bleed_off_d sar_inverter
 asar_trim4_n trim4_n_d trim4_d sar_inverter
 .model sar_inverter d_inverter rise_delay=1p fall_delay=1p
 
 * logic outputs into the event-free domain at a fixed level
-asar_out [cal_d cmp_clk_d ready_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [cal_b cmp_clk_b ready_b trim4_b trim3_b trim2_b trim1_b trim0_b] sar_out
+asar_out [cal_d cmp_clk_d ready_d ka_on_d bleed_off_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [cal_b cmp_clk_b ready_b ka_on_b bleed_off_b trim4_b trim3_b trim2_b trim1_b trim0_b] sar_out
 .model sar_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * output drivers on vin
@@ -46,6 +47,14 @@ xready_1p ready_i ready_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xready_1n ready_i ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xready_2p ready ready_i vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xready_2n ready ready_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka_on_1p ka_on_i ka_on_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka_on_1n ka_on_i ka_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xka_on_2p ka_on ka_on_i vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xka_on_2n ka_on ka_on_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed_off_1p bleed_off_i bleed_off_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed_off_1n bleed_off_i bleed_off_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbleed_off_2p bleed_off bleed_off_i vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleed_off_2n bleed_off bleed_off_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim4_1p trim4_i trim4_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrim4_1n trim4_i trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrim4_2p trim4 trim4_i vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,5 +81,7 @@ cw_cal cal vss 5f
 cw_cmp_clk cmp_clk vss 5f
 cw_cmp cmp vss 5f
 cw_bo bo vss 5f
+cw_ka_on ka_on vss 5f
+cw_bleed_off bleed_off vss 5f
 
 .ends sar_cal

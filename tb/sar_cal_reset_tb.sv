@@ -6,8 +6,9 @@ module sar_cal_reset_tb;
 
     localparam real PERIOD_NS = 500.0;
     localparam int  THRESHOLD = 21;
-    localparam int  CLOSE_CYCLES = 27;
-    localparam int  READY_CYCLES = 20;
+    localparam int  CLOSE_CYCLES = 29;
+    localparam int  HANDOVER_CYCLES = 8;
+    localparam int  READY_CYCLES = 36;
 
     // Outputs are checked this long after en falls or bo rises, which covers a gate netlist's unit delays.
     localparam real CHECK_NS = 20.0;
@@ -22,6 +23,8 @@ module sar_cal_reset_tb;
     logic              cal;
     logic              cmp_clk;
     logic              ready;
+    logic              ka_on;
+    logic              bleed_off;
     logic        [4:0] trim;
 
     // second copy powered up with en tied high, so bo is its only reset
@@ -30,6 +33,8 @@ module sar_cal_reset_tb;
     logic              power_on_cal;
     logic              power_on_cmp_clk;
     logic              power_on_ready;
+    logic              power_on_ka_on;
+    logic              power_on_bleed_off;
     logic        [4:0] power_on_trim;
 
     int failures = 0;
@@ -50,7 +55,9 @@ module sar_cal_reset_tb;
         .cal    (cal),
         .cmp_clk(cmp_clk),
         .ready  (ready),
-        .trim   (trim)
+        .ka_on    (ka_on),
+        .bleed_off(bleed_off),
+        .trim     (trim)
     );
 
     amp_model model (
@@ -69,7 +76,9 @@ module sar_cal_reset_tb;
         .cal    (power_on_cal),
         .cmp_clk(power_on_cmp_clk),
         .ready  (power_on_ready),
-        .trim   (power_on_trim)
+        .ka_on    (power_on_ka_on),
+        .bleed_off(power_on_bleed_off),
+        .trim     (power_on_trim)
     );
 
     amp_model power_on_model (
@@ -91,35 +100,44 @@ module sar_cal_reset_tb;
     always @(negedge power_on_cal) power_on_edge_at_close = edges;
     always @(posedge power_on_ready) power_on_edge_at_ready = edges;
 
+    // In reset, en low opens the loop with the keep-alive off, and bo with en high closes the
+    // loop with the keep-alive on.
     // Icarus 13 returns 1 from $isunknown on a concatenation, so the reduction is used.
-    task automatic expect_state(input string where, input logic [7:0] outputs, input bit at_reset);
+    task automatic expect_state(input string where, input logic [9:0] outputs, input bit at_reset, input logic en_now);
         checks++;
         if ((^outputs) === 1'bx) begin
             failures++;
-            $display("FAIL %s: unknown output cal=%b cmp_clk=%b ready=%b trim=%b", where,
-                     outputs[7], outputs[6], outputs[5], outputs[4:0]);
-        end else if (at_reset && outputs !== {1'b1, 1'b0, 1'b0, 5'b10000}) begin
+            $display("FAIL %s: unknown output cal=%b cmp_clk=%b ready=%b ka_on=%b bleed_off=%b trim=%b", where,
+                     outputs[9], outputs[8], outputs[7], outputs[6], outputs[5], outputs[4:0]);
+        end else if (at_reset && outputs !== {~en_now, 1'b0, 1'b0, en_now, 1'b1, 5'b10000}) begin
             failures++;
-            $display("FAIL %s: not at reset cal=%b cmp_clk=%b ready=%b trim=%b", where,
-                     outputs[7], outputs[6], outputs[5], outputs[4:0]);
+            $display("FAIL %s: not at reset with en=%b, cal=%b cmp_clk=%b ready=%b ka_on=%b bleed_off=%b trim=%b", where,
+                     en_now, outputs[9], outputs[8], outputs[7], outputs[6], outputs[5], outputs[4:0]);
         end
     endtask
 
     task automatic expect_reset(input string where);
-        expect_state(where, {cal, cmp_clk, ready, trim}, 1'b1);
+        expect_state(where, {cal, cmp_clk, ready, ka_on, bleed_off, trim}, 1'b1, en);
     endtask
 
     task automatic expect_known(input string where);
-        expect_state(where, {cal, cmp_clk, ready, trim}, 1'b0);
+        expect_state(where, {cal, cmp_clk, ready, ka_on, bleed_off, trim}, 1'b0, en);
+    endtask
+
+    task automatic expect_power_on(input string where, input bit at_reset);
+        expect_state(where, {power_on_cal, power_on_cmp_clk, power_on_ready, power_on_ka_on, power_on_bleed_off,
+                             power_on_trim}, at_reset, 1'b1);
     endtask
 
     // check the code and the cycle counts of a search
+    // A release from bo with en high starts from a closed loop and waits the hand-over count.
     task automatic expect_search(input string where, input logic ready_now, input logic [4:0] trim_now,
                                  input int release_edge, input int close_edge, input int ready_edge,
-                                 input int strobe_count);
+                                 input int strobe_count, input bit after_bo);
         checks++;
         if (ready_now !== 1'b1 || trim_now !== THRESHOLD[4:0] || strobe_count != 5
-                || close_edge - release_edge != CLOSE_CYCLES || ready_edge - close_edge != READY_CYCLES) begin
+                || close_edge - release_edge != CLOSE_CYCLES + (after_bo ? HANDOVER_CYCLES : 0)
+                || ready_edge - close_edge != READY_CYCLES) begin
             failures++;
             $display("FAIL %s: ready=%b trim=%b, %0d strobes, cal fell after %0d cycles, ready rose %0d cycles later",
                      where, ready_now, trim_now, strobe_count, close_edge - release_edge, ready_edge - close_edge);
@@ -129,23 +147,25 @@ module sar_cal_reset_tb;
     // run a whole search from the release of reset
     task automatic full_search(input string where);
         int release_edge;
+        bit after_bo;
+        after_bo = (cal === 1'b0);
         release_edge = edges;
         strobes = 0;
         edge_at_close = -1;
         edge_at_ready = -1;
         en = 1'b1;
         bo = 1'b0;
-        repeat (50) begin
+        repeat (100) begin
             @(posedge clk);
             #(CHECK_NS) expect_known(where);
         end
-        expect_search(where, ready, trim, release_edge, edge_at_close, edge_at_ready, strobes);
+        expect_search(where, ready, trim, release_edge, edge_at_close, edge_at_ready, strobes, after_bo);
     endtask
 
     // release, then reset by en or bo after each number of cycles, at two clock phases
     task automatic reset_at_every_cycle(input bit by_bo);
         string name = by_bo ? "bo rose" : "en fell";
-        for (int cycles = 0; cycles <= 50; cycles++) begin
+        for (int cycles = 0; cycles <= 70; cycles++) begin
             for (int phase = 0; phase < 2; phase++) begin
                 forget = 1'b1;
                 #(phase == 0 ? 120.0 : 370.0);
@@ -174,14 +194,12 @@ module sar_cal_reset_tb;
         #10 en = 1'b0;
         power_on_bo = 1'b1;
         #(CHECK_NS) expect_reset("en low, bo unknown, clock stopped");
-        expect_state("power-up with en high, bo high, clock stopped",
-                     {power_on_cal, power_on_cmp_clk, power_on_ready, power_on_trim}, 1'b1);
+        expect_power_on("power-up with en high, bo high, clock stopped", 1'b1);
         bo = 1'b0;
         clock_on = 1'b1;
         repeat (3) @(posedge clk);
         #(CHECK_NS) expect_reset("en low, clock running");
-        expect_state("power-up with bo high, clock running",
-                     {power_on_cal, power_on_cmp_clk, power_on_ready, power_on_trim}, 1'b1);
+        expect_power_on("power-up with bo high, clock running", 1'b1);
 
         $display("sar_cal_reset_tb: search after bo falls at power-up");
 
@@ -189,18 +207,18 @@ module sar_cal_reset_tb;
         #(100.0);
         power_on_bo = 1'b0;
         release_edge = edges;
-        repeat (50) begin
+        repeat (100) begin
             @(posedge clk);
             #(CHECK_NS);
-            expect_state("search after power-up", {power_on_cal, power_on_cmp_clk, power_on_ready, power_on_trim}, 1'b0);
+            expect_power_on("search after power-up", 1'b0);
             expect_reset("en low during the search after power-up");
         end
         expect_search("search after power-up", power_on_ready, power_on_trim, release_edge,
-                      power_on_edge_at_close, power_on_edge_at_ready, power_on_strobes);
+                      power_on_edge_at_close, power_on_edge_at_ready, power_on_strobes, 1'b1);
         #(100.0);
         power_on_bo = 1'b1;
         #(CHECK_NS);
-        expect_state("bo rose after ready", {power_on_cal, power_on_cmp_clk, power_on_ready, power_on_trim}, 1'b1);
+        expect_power_on("bo rose after ready", 1'b1);
 
         $display("sar_cal_reset_tb: en falling at every cycle of the sequence");
 

@@ -5,13 +5,17 @@
 module sar_cal_tb;
 
     localparam real PERIOD_NS = 500.0;
-    localparam int  CLOSE_CYCLES = 27;
-    localparam int  READY_CYCLES = 20;
+    localparam int  CLOSE_CYCLES = 29;
+    localparam int  HANDOVER_CYCLES = 8;
+    localparam int  RELEASE_CYCLES = 2;
+    localparam int  BLEED_CYCLES = 26;
+    localparam int  READY_CYCLES = 36;
 
     // Outputs are checked this long after an edge, which covers a gate netlist's unit delays.
     localparam real CHECK_NS = 20.0;
 
     logic              clk = 1'b0;
+    logic              clock_on = 1'b1;
     logic              en = 1'b0;
     logic              bo = 1'b0;
     logic              forget = 1'b0;
@@ -20,11 +24,15 @@ module sar_cal_tb;
     logic              cal;
     logic              cmp_clk;
     logic              ready;
+    logic              ka_on;
+    logic              bleed_off;
     logic        [4:0] trim;
 
     int    failures = 0;
     int    edges = 0;
-    int    edge_at_release, edge_at_close, edge_at_ready;
+    int    edge_at_release, edge_at_close, edge_at_ready, edge_at_ka_off, edge_at_bleed;
+    int    ka_falls;
+    int    close_cycles;
     int    strobes;
     real   trim_changed_at;
     real   strobe_at;
@@ -40,7 +48,9 @@ module sar_cal_tb;
         .cal    (cal),
         .cmp_clk(cmp_clk),
         .ready  (ready),
-        .trim   (trim)
+        .ka_on    (ka_on),
+        .bleed_off(bleed_off),
+        .trim     (trim)
     );
 
     amp_model model (
@@ -51,7 +61,7 @@ module sar_cal_tb;
         .cmp      (cmp)
     );
 
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    always #(PERIOD_NS / 2.0) if (clock_on) clk = ~clk; else clk = 1'b0;
 
     always @(posedge clk) edges++;
 
@@ -60,16 +70,19 @@ module sar_cal_tb;
         $display("FAIL %s, threshold %0d, at %0t: %s", case_name, threshold, $time, what);
     endtask
 
+    // en low opens the loop and turns the keep-alive off; bo closes the loop and keeps it on
     task automatic expect_reset(input string what);
-        if ({cal, cmp_clk, ready, trim} !== {1'b1, 1'b0, 1'b0, 5'b10000})
-            fail($sformatf("%s: cal=%b cmp_clk=%b ready=%b trim=%b", what, cal, cmp_clk, ready, trim));
+        if ({cal, cmp_clk, ready, ka_on, bleed_off, trim} !== {~en, 1'b0, 1'b0, en, 1'b1, 5'b10000})
+            fail($sformatf("%s: en=%b cal=%b cmp_clk=%b ready=%b ka_on=%b bleed_off=%b trim=%b", what, en, cal, cmp_clk,
+                           ready, ka_on, bleed_off, trim));
     endtask
 
     // check for unknown outputs at every edge
     // Icarus 13 returns 1 from $isunknown on a concatenation, so the reduction is used.
     always @(posedge clk) begin
         #(CHECK_NS);
-        if ((^{cal, cmp_clk, ready, trim}) === 1'bx) fail($sformatf("unknown output %b %b %b %b", cal, cmp_clk, ready, trim));
+        if ((^{cal, cmp_clk, ready, ka_on, bleed_off, trim}) === 1'bx)
+            fail($sformatf("unknown output %b %b %b %b %b %b", cal, cmp_clk, ready, ka_on, bleed_off, trim));
     end
 
     // check the reset values at every edge while bo is high
@@ -83,6 +96,13 @@ module sar_cal_tb;
     // record cycle counts
     always @(negedge cal) if (en) edge_at_close = edges;
     always @(posedge ready) edge_at_ready = edges;
+    always @(negedge bleed_off) if (en) edge_at_bleed = edges;
+    always @(negedge ka_on) begin
+        if (en) begin
+            ka_falls++;
+            edge_at_ka_off = edges;
+        end
+    end
 
     // count strobes from the last reset
     always @(posedge bo or negedge en) strobes = 0;
@@ -112,7 +132,7 @@ module sar_cal_tb;
     end
 
     // check that nothing moves once ready
-    always @(trim or cal or ready or cmp_clk) begin
+    always @(trim or cal or ready or cmp_clk or ka_on or bleed_off) begin
         if (idle && en) fail("output changed after ready");
     end
 
@@ -127,11 +147,12 @@ module sar_cal_tb;
         int bit_number;
         if (cycles < 2) return "en synchroniser";
         if (cycles < 6) return "settle count";
-        if (cycles >= 47) return "after ready";
-        if (cycles >= 27) return "start count";
-        if (offset_ns < CHECK_NS && cycles >= 10 && (cycles - 10) % 4 == 0)
+        if (cycles >= 65) return "after ready";
+        if (cycles >= 29) return "start count";
+        if (cycles == 28) return "close";
+        if (offset_ns < CHECK_NS && cycles >= 10 && (cycles - 10) % 4 == 0 && cycles <= 26)
             return $sformatf("bit %0d decision", 4 - (cycles - 10) / 4);
-        if (cycles == 26) return "close";
+        if (cycles >= 26) return "keep-alive release";
         bit_number = 4 - (cycles - 6) / 4;
         case ((cycles - 6) % 4)
             0:       return $sformatf("bit %0d trial set", bit_number);
@@ -160,7 +181,13 @@ module sar_cal_tb;
         edge_at_release = edges;
         edge_at_close = -1;
         edge_at_ready = -1;
+        edge_at_ka_off = -1;
+        edge_at_bleed = -1;
+        ka_falls = 0;
         searching = 1'b1;
+
+        // after a brown-out the loop is closed and opens only after the hand-over count
+        close_cycles = (cal === 1'b0) ? CLOSE_CYCLES + HANDOVER_CYCLES : CLOSE_CYCLES;
     endtask
 
     // raise bo for width_ns and check every output before the next clock edge
@@ -195,7 +222,7 @@ module sar_cal_tb;
                 wait (ready === 1'b1);
             end
             begin
-                repeat (80) @(posedge clk);
+                repeat (100) @(posedge clk);
                 fail("ready never rose");
             end
         join_any
@@ -205,18 +232,24 @@ module sar_cal_tb;
 
         if (edge_at_close < 0)
             fail("cal never fell after the release");
-        else if (edge_at_close - edge_at_release != CLOSE_CYCLES)
+        else if (edge_at_close - edge_at_release != close_cycles)
             fail($sformatf("release to cal falling took %0d cycles", edge_at_close - edge_at_release));
         if (edge_at_close >= 0 && edge_at_ready - edge_at_close != READY_CYCLES)
             fail($sformatf("cal falling to ready took %0d cycles", edge_at_ready - edge_at_close));
         if (strobes != 5) fail($sformatf("%0d strobes", strobes));
+        if (edge_at_bleed - edge_at_close != BLEED_CYCLES)
+            fail($sformatf("cal falling to bleed_off falling took %0d cycles", edge_at_bleed - edge_at_close));
+        if (ka_falls != 1)
+            fail($sformatf("ka_on fell %0d times in the search", ka_falls));
+        else if (edge_at_close - edge_at_ka_off != RELEASE_CYCLES + 1)
+            fail($sformatf("ka_on falling to cal falling took %0d cycles", edge_at_close - edge_at_ka_off));
         if (trim !== expected_code(threshold))
             fail($sformatf("chose code %0d, expected %0d", trim, expected_code(threshold)));
 
         // stay idle for a while with the clock running
         idle = 1'b1;
         repeat (40) @(posedge clk);
-        if ({cal, cmp_clk, ready} !== 3'b001) fail("wrong outputs while idle");
+        if ({cal, cmp_clk, ready, ka_on, bleed_off} !== 5'b00100) fail("wrong outputs while idle");
         idle = 1'b0;
     endtask
 
@@ -340,6 +373,77 @@ module sar_cal_tb;
         end_case();
     endtask
 
+    // stop the clock after ready, raise bo, and check that nothing but the reset acts
+    // Kind 0 drops bo with the clock stopped and then restarts it, kind 1 restarts the clock
+    // first, and kind 2 drops en with bo still high.
+    task automatic stopped_clock_case(input int kind, input real phase_ns, input int value);
+        string names[3] = '{"bo falling before the clock restarts", "the clock restarting before bo falls", "en falling with bo high"};
+        int edge_before;
+        run_search_open(value);
+        case_name = $sformatf("clock stopped, %s, %0.0f ns after an edge", names[kind], phase_ns);
+        @(posedge clk);
+        #(phase_ns);
+        clock_on = 1'b0;
+        idle = 1'b0;
+        #(PERIOD_NS);
+        edge_before = edges;
+
+        // raise bo and hold it for 20 us with no clock
+        forget = 1'b1;
+        bo = 1'b1;
+        repeat (20) begin
+            #(1000.0);
+            expect_reset("bo high with the clock stopped");
+        end
+        forget = 1'b0;
+
+        case (kind)
+            0: begin
+                bo = 1'b0;
+                repeat (20) begin
+                    #(1000.0);
+                    expect_reset("bo released with the clock stopped");
+                end
+                if (edges != edge_before) fail("bench error, the clock ran while stopped");
+                clock_on = 1'b1;
+                mark_release();
+            end
+            1: begin
+                clock_on = 1'b1;
+                repeat (6) begin
+                    @(posedge clk);
+                    #(CHECK_NS) expect_reset("bo high after the clock restarted");
+                end
+                #(phase_ns);
+                bo = 1'b0;
+                mark_release();
+            end
+            default: begin
+                en = 1'b0;
+                #(CHECK_NS) expect_reset("en fell with bo high and the clock stopped");
+                #(5000.0);
+                expect_reset("en low with bo high and the clock stopped");
+                bo = 1'b0;
+                clock_on = 1'b1;
+                repeat (3) @(posedge clk);
+                #(phase_ns);
+                en = 1'b1;
+                mark_release();
+            end
+        endcase
+        check_search();
+        end_case();
+    endtask
+
+    // run a whole search and leave it idle with en high
+    task automatic run_search_open(input int value);
+        start_case("search before the clock stops", value);
+        #(100.0);
+        en = 1'b1;
+        mark_release();
+        check_search();
+    endtask
+
     int  runs = 0;
     int  cycle_list[$];
     real offset_ns;
@@ -359,7 +463,7 @@ module sar_cal_tb;
         $display("sar_cal_tb: %0d searches run", runs);
 
         $display("sar_cal_tb: bo raised 5, 250 and 470 ns after every edge of the sequence, held three cycles");
-        for (int cycles = 0; cycles <= 50; cycles++) cycle_list.push_back(cycles);
+        for (int cycles = 0; cycles <= 70; cycles++) cycle_list.push_back(cycles);
         cycle_list.push_back(120);
         runs = 0;
         foreach (cycle_list[index]) begin
@@ -381,8 +485,8 @@ module sar_cal_tb;
             foreach (pulse_offsets[offset]) begin
                 for (int point = 0; point < 2; point++) begin
                     bo_case($sformatf("bo pulse of %0.0f ns, %0.0f ns after edge %0d", pulse_widths[width],
-                                      pulse_offsets[offset], point == 0 ? 13 : 60),
-                            point == 0 ? 13 : 60, pulse_offsets[offset], pulse_widths[width],
+                                      pulse_offsets[offset], point == 0 ? 13 : 72),
+                            point == 0 ? 13 : 72, pulse_offsets[offset], pulse_widths[width],
                             (5 * runs) % 34 - 1, (13 * runs + 9) % 34 - 1);
                     runs++;
                 end
@@ -395,12 +499,22 @@ module sar_cal_tb;
         for (int kind = 0; kind < 4; kind++) begin
             foreach (together_phases[phase]) begin
                 for (int point = 0; point < ((kind == 1 || kind == 3) ? 2 : 1); point++) begin
-                    together_case(kind, point == 0 ? 13 : 60, together_phases[phase], (9 * runs) % 34 - 1);
+                    together_case(kind, point == 0 ? 13 : 72, together_phases[phase], (9 * runs) % 34 - 1);
                     runs++;
                 end
             end
         end
         $display("sar_cal_tb: %0d cases of en and bo together run", runs);
+
+        $display("sar_cal_tb: bo with the clock stopped, released before and after the clock restarts, and en falling");
+        runs = 0;
+        for (int kind = 0; kind < 3; kind++) begin
+            foreach (together_phases[phase]) begin
+                stopped_clock_case(kind, together_phases[phase], (15 * runs + 4) % 34 - 1);
+                runs++;
+            end
+        end
+        $display("sar_cal_tb: %0d stopped-clock cases run", runs);
 
         $display("search_failures = %0d", failures);
         $finish;

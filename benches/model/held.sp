@@ -6,7 +6,7 @@ talon-rail model: ldo_core held at one trim code, loop closed at 1 mA
 
 * analog core first, so a seed draws the devices of the whole circuit
 * It is wired as in talon_ldo, with fb_tap on fb_in and the drive on the pass gate.
-xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 
 * supply, reference and bias, as in the calibrate bench
 vin vin_pin 0 {vdd}

@@ -5,7 +5,7 @@ talon-rail model: ldo_core in the calibration search's configuration
 .include $ROOT/spice/ldo_core.spice
 
 * analog core first, so a seed draws the devices of the whole circuit
-xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo ldo_core
+xcore vin 0 vout vref ibias fb fb gate gate cal cmp_clk cmp trim4 trim3 trim2 trim1 trim0 bo brown_out 0 vin 0 ldo_core
 
 * supply, reference and bias, as in the calibrate bench
 vin vin_pin 0 {vdd}

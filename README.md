@@ -1,10 +1,10 @@
 # talon-rail
 
-talon-rail is a capacitor-less 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C, and supplies 0 to 10 mA into 100 pF of on-chip decoupling with no off-chip capacitor. At every power-up it trims its error amplifier's offset by a successive-approximation search, so the output lands within 8 mV of 1.2 V. A brown-out flag holds the search in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready.
+talon-rail is a capacitor-less 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C, and supplies 0 to 10 mA into 100 pF of on-chip decoupling with no off-chip capacitor. At every power-up it trims its error amplifier's offset by a successive-approximation search, so the output lands within 8 mV of 1.2 V. A brown-out flag holds the search in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready. A small keep-alive regulator holds the output near 1.2 V whenever en is high and the main loop is open, during every search and through a brown-out, so a core in reset that draws up to about 100 uA keeps its retained state.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide: ports, operating conditions, the power-up rule, results, the output error before and after trim, and the main curves.
 
-A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz network from the pass gate to vin puts a zero near the output pole at light load, and at heavy load the pass device's own gate capacitance moves the Rz pole onto that zero (self-compensation, after "Self Compensating ON Chip LDO Voltage Regulator in 180nm", Section II). A 5-bit current DAC steers current between ea's folding nodes, and a clocked StrongARM comparator tells the calibration logic which side of mid-supply ea's open-loop output sits.
+A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz network from the pass gate to vin puts a zero near the output pole at light load, and at heavy load the pass device's own gate capacitance moves the Rz pole onto that zero (self-compensation, after "Self Compensating ON Chip LDO Voltage Regulator in 180nm", Section II). A 5-bit current DAC steers current between ea's folding nodes, and a clocked StrongARM comparator tells the calibration logic which side of mid-supply ea's open-loop output sits. The keep-alive regulator (keep_alive) is a 1 uA amplifier with its own small pass device and Miller compensation, set about 28 mV above the main loop while ka_on is high and stepped below it when the search ends.
 
 ```
  vref ──┬──────────────────────────┐
@@ -16,8 +16,11 @@ A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz 
                          ea_out ───┴──► cmp ──► sar_cal         │
  fb ◄── divider 1.2 V to 0.9 V, bleeder ◄───────────────────────┘
 
- vin ── divider ── tap ──┤+ brown_out ├── bo ──► sar_cal reset, brown_out port
+ vin ── divider ── tap ──┤+ brown_out ├── bo ──► sar_cal reset ──[buffer]──► brown_out port
                  vref ───┤-           │
+
+ fb ──┤ keep_alive ├── vout          sar_cal ── ka_on ──► keep_alive, bleed_off ──► bleeder
+ vref ┤ 1 uA, 150 uA pass │
 ```
 
 ## Results
@@ -137,16 +140,16 @@ Other targets: `make crossings` runs each block's shortest bench at the corner c
 | clk | input | 2 MHz clock |
 | en | input | enable, low resets the calibration logic |
 | ready | output | high once calibration is done and vout is within 1 % of final |
-| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent; at most 50 fF of load |
+| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent; buffered from vin, drives up to 1 pF |
 | trim4..trim0 | output | trim code found by the calibration |
 
 en may be tied high, because brown_out also serves as the power-on reset.
 
 ## Operation
 
-While en is low or brown_out is high, the pass gate is held at vin, ea's inputs are both at vref and the trim code is 16. After the release (en rising with brown_out low, or brown_out falling with en high) is synchronised, the search sets each trim bit from bit 4 down, waits three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after the release. doc/logic.md gives the sequence and the logic's registers.
+While en is low, both regulators are off: the pass gate is held at vin, ea's inputs are both at vref and the trim code is 16. When en rises the keep-alive regulator brings the output to its own level of about 1.23 V while the search runs with the main loop open. The search sets each trim bit from bit 4 down, waits three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision ka_on falls and the keep-alive steps its level to about 1.17 V, under the main loop's, the loop closes three cycles later and the main loop takes the output from below. The keep-alive stops by itself 16 to 18 us after ka_on falls, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 32.5 us after en. doc/logic.md gives the sequence and the logic's registers.
 
-The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po divider from vin with vref. brown_out rises when vin falls below about 1.42 V and falls when vin climbs above about 1.47 V, a hysteresis of about 50 mV, and it stays high at any supply too low for the comparator to decide. A supply dip below the trip level therefore resets the logic, turns the pass device off and drops ready, and a whole search runs again once vin is back. The thresholds follow vref, so they are only as good as the reference at that supply. The datasheet gives the figures, the dip and the power-up.
+The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po divider from vin with vref. brown_out rises when vin falls below about 1.42 V and falls when vin climbs above about 1.47 V, a hysteresis of about 50 mV, and it stays high at any supply too low for the comparator to decide. A supply dip below the trip level therefore resets the logic and drops ready, but the main loop stays closed and the keep-alive is turned on, so the output is held as far as vin allows. Once vin is back and the flag falls, the logic waits 8 cycles for the keep-alive to take the output over, opens the loop and runs a whole search. The thresholds follow vref, so they are only as good as the reference at that supply. The datasheet gives the figures, the dip and the power-up.
 
 ## Design documents
 
@@ -164,7 +167,7 @@ The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po d
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, ldo_core.spice (the analog core with the brown-out detector), sar_cal.spice (the logic's cosimulation device and its output inverters) and talon_ldo.spice (core and logic) |
+| spice/ | one hand-written subcircuit a block, ldo_core.spice (the analog core with the brown-out detector and the keep-alive regulator), sar_cal.spice (the logic's cosimulation device and its output inverters) and talon_ldo.spice (core and logic) |
 | rtl/ | sar_cal in SystemVerilog and its cosimulation wrapper |
 | tb/ | the logic's self-checking testbench and reset test |
 | flow/ | the OpenROAD flow of sar_cal on sky130hd |
@@ -174,5 +177,5 @@ The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po d
 | signoff/ | the sign-off configuration, the locked limits and corners, and the open items |
 | model/ | talon_model.py, the model of the output error against trim code, and model_bench.py, the model bench that runs it against the whole circuit |
 | tests/ | pytest tests of the model's and the scripts' measurement code, with their cases in tests/cases/ |
-| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: three in the logic, three in drawn cells that patch the netlist and the layout alike so LVS still matches (the mux's body tie, a divider dummy wired into the string and the brown-out detector's hysteresis switch left open), one in talon_ldo (the logic's flag input tied low), two in the layout alone (a link between Rz's segments, and drive strapped to gate in the top cell) and one in the model's replay, applied by a test |
+| tests/faults/ | planted faults, each a patch that says it is a deliberate test bug: four in the logic, four in drawn cells that patch the netlist and the layout alike so LVS still matches (the mux's body tie, a divider dummy wired into the string, the brown-out detector's hysteresis switch left open and the keep-alive's Cc drawn too small), one in talon_ldo (the logic's flag input tied low), two in the layout alone (a link between Rz's segments, and drive strapped to gate in the top cell) and one in the model's replay, applied by a test |
 | scripts/ | set-up, the test command, the results table, the model statistics and the datasheet's plots |

@@ -1,6 +1,6 @@
 # talon-rail datasheet
 
-talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed. A brown-out flag holds the calibration in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready.
+talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed. A brown-out flag holds the calibration in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready. A keep-alive regulator holds the output whenever en is high and the main loop is open, so the core keeps its supply through every search and through a brown-out down to about 1.35 V.
 
 The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, compensated by a series Rz-Cz network from the pass gate to vin. A 5-bit current DAC steers current between ea's folding nodes, and a StrongARM comparator tells the calibration logic (sar_cal) on which side of mid-supply ea's open-loop output sits. The README gives the block diagram.
 
@@ -14,9 +14,9 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, co
 | vref | input | 0.9 V reference, from a source of at most 1 kOhm |
 | ibias | input | 2 uA bias current into the pin |
 | clk | input | 2 MHz clock, rail to rail |
-| en | input | enable, active high; low resets the calibration logic and holds the pass gate at vin |
+| en | input | enable, active high; low resets the calibration logic and turns both regulators off |
 | ready | output | high once calibration is done and vout is within 1 % of its final value |
-| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent; at most 50 fF of load |
+| brown_out | output | high while vin is below the brown-out threshold, or while vref or ibias is absent; buffered from vin, drives up to 1 pF |
 | trim4..trim0 | output | trim code found by the calibration, for test |
 
 ## Operating conditions
@@ -35,13 +35,15 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, co
 
 en may be tied high. The brown-out flag is the power-on reset: while vin ramps up, brown_out stays high until vin passes the release level of about 1.47 V, and holds the calibration logic in reset as en low does. You can also drive en from the digital core and drop it for at least one clock cycle to run the calibration again.
 
-While the logic is in reset the pass gate is pulled to vin, ea's inputs are both held at vref and the trim code is 16. After en rises with brown_out low, or brown_out falls with en high, the release is synchronised and the search sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. cal then falls, the loop closes, and ready rises 20 cycles later, 23.5 us after the release. The core must stay in reset until ready is high.
+While en is low both regulators are off, ea's inputs are both held at vref and the trim code is 16. When en rises, the keep-alive regulator turns on and brings the output to its own level of about 1.23 V, and the search runs with the main loop open. It sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision the keep-alive steps its level down to about 1.17 V, under the main loop's, and three cycles later cal falls and the loop closes onto an output below its target, so the main loop takes the output from below. The keep-alive's amplifier stops by itself 16 to 18 us after its level steps down, once the main loop holds the output alone, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 32.5 us after en. The core must stay in reset until ready is high.
+
+The keep-alive sources at least 150 uA at 1.5 V and ss_cold. While the core draws no more than about 100 uA in reset, the output therefore stays between 1.15 and 1.25 V from about 8 us after en through the search, the close and the release. A larger load during the search pulls the output down to where the keep-alive's current meets it (about 0.25 V at 1 mA), and the main loop brings it up after the close as before.
 
 When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. This inrush peaks at 1.14 to 1.27 mA at 1 mA load over the four corners (1.17 mA at tt, 1.27 mA at ss_cold) and at 0.53 mA with no load at tt. At 10 mA the supply current rises straight to its steady 10.12 mA at tt with no peak above it. The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted top cell.
 
 ## Brown-out flag
 
-The brown-out detector compares a tap of a res_high_po divider from vin with vref, in a continuous comparator biased from ibias. The divider holds 19 equal units (3.5 MOhm, 0.51 uA at 1.8 V) with twelve below the tap, so the flag rises when vin falls to 19/12 of vref (1.425 V). While the flag is high, a switch shorts the bottom unit, so vin must climb to 18/11 of vref (1.473 V) before the flag falls again. The output stage holds the flag high at any supply too low for the comparator to decide, and while vref or ibias is absent. On a fast power-up a 0.5 pF capacitor from vin carries the flag up with vin before the comparator can decide, so the brown_out port must not be loaded with more than 50 fF. Buffer it if the core's reset net is larger.
+The brown-out detector compares a tap of a res_high_po divider from vin with vref, in a continuous comparator biased from ibias. The divider holds 19 equal units (3.5 MOhm, 0.51 uA at 1.8 V) with twelve below the tap, so the flag rises when vin falls to 19/12 of vref (1.425 V). While the flag is high, a switch shorts the bottom unit, so vin must climb to 18/11 of vref (1.473 V) before the flag falls again. The output stage holds the flag high at any supply too low for the comparator to decide, and while vref or ibias is absent. On a fast power-up a 0.5 pF capacitor from vin carries the internal flag up with vin before the comparator can decide. The logic reads that internal flag, and the brown_out port is driven from it by two inverters supplied from vin, which drive up to 1 pF with 10 to 90 % edges of 6 to 20 ns. Below about 0.9 V of vin the buffer does not yet follow the flag (0.29 of vin at 0.8 V, ss_cold, with vref and ibias absent, in a hand run of the extracted detector), so a core that needs a reset from brown_out below that supply must hold its own.
 
 | parameter | conditions | figure | limit |
 |---|---|---|---|
