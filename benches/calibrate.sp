@@ -41,12 +41,12 @@ rload vout 0 {1.2/max(iload, 1e-15)}
 .control
 set num_threads=1
 save v(vout) v(ready) v(xdut.cal) v(xdut.ka_on) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vin#branch v.xdut.vkeep#branch
-* ready rises at 33.5 us with the output settled, so the run stops at 41 us
-tran 20n 41u
+* ready rises at 38 us with the output settled, so the run stops at 45 us
+tran 20n 45u
 
 * output and supply current over the last 5 us
-meas tran vout_mean avg v(vout) from=36u to=41u
-meas tran supply_mean avg vin#branch from=36u to=41u
+meas tran vout_mean avg v(vout) from=40u to=45u
+meas tran supply_mean avg vin#branch from=40u to=45u
 let vout_offset_mv = (vout_mean - 1.2) * 1000
 let vout_error_mv = abs(vout_offset_mv)
 let iq_ua = -supply_mean * 1e6
@@ -63,7 +63,7 @@ let exit_time = vecmax(outside * time)
 let settle_us = ((ready_time + exit_time + abs(ready_time - exit_time)) / 2 - 1e-6) * 1e6
 
 * keep-alive's current from the rise of ready to the end
-meas tran keep_alive_mean avg v.xdut.vkeep#branch from=$&ready_time to=41u
+meas tran keep_alive_mean avg v.xdut.vkeep#branch from=$&ready_time to=45u
 let keep_alive_ua = keep_alive_mean * 1e6
 
 * output at ready against the final mean
@@ -99,7 +99,7 @@ print vout_error_mv vout_offset_mv settle_us iq_ua keep_alive_ua trim_code vout_
 * of cal, which inrush_ma reads and which lasts well under 1 ns, is therefore not in the file.
 set waveform = $curplot
 setplot new
-let time = 20e-9 * vector(2051)
+let time = 20e-9 * vector(2251)
 setscale time
 let vout = interpolate({$waveform}.v(vout))
 let ready = interpolate({$waveform}.v(ready))

@@ -21,7 +21,7 @@ talon-rail supply dip after calibration
 
 * supply dips from the corner's level to dip_level, for dip_width, and returns
 * Each edge takes edge_time, or runs at 1 V/us where edge_time is 0.
-.param dip_start=37u
+.param dip_start=41u
 .param dip_edge={edge_time > 0 ? edge_time : (vdd - dip_level) * 1u}
 .param dip_return={dip_start + 2 * dip_edge + dip_width}
 vin vin_pin 0 pwl(0 {vdd} {dip_start} {vdd} {dip_start + dip_edge} {dip_level} {dip_start + dip_edge + dip_width} {dip_level} {dip_return} {vdd})
@@ -50,11 +50,11 @@ rload vout 0 {1.2/iload}
 set num_threads=1
 save v(vout) v(vin) v(vin_pin) v(ready) v(brown_out) v(xdut.cmp_clk) v(xdut.cal)
 * The search after a dip waits the hand-over count, so after the longest dip, 10 us at 1.35 V,
-* ready rises near 86 us.
-tran 20n 92u
+* ready rises near 91 us.
+tran 20n 97u
 
 * dip timing from the source, its return the last point below the corner's level
-let dip_start = 37e-6
+let dip_start = 41e-6
 let dip_return = vecmax(time * (v(vin_pin) lt (v(vin_pin)[0] - 1e-3)))
 let run_end = time[length(time) - 1]
 

@@ -17,7 +17,7 @@ talon-rail trim found at the lowest release level, held over the supply range
 
 * supply held at 1.45 V, the lowest level at which the brown-out flag may release, then stepped
 * to 1.5 and 1.95 V with 1 us edges after ready
-vin vin_pin 0 pwl(0 1.45 35u 1.45 36u 1.5 42u 1.5 43u 1.95)
+vin vin_pin 0 pwl(0 1.45 40u 1.45 41u 1.5 47u 1.5 48u 1.95)
 rsupply vin_pin vin 0.2
 
 * reference and bias
@@ -48,12 +48,12 @@ rload vout 0 {1.2/iload}
 .control
 set num_threads=1
 save v(vout) v(ready) v(vin)
-tran 20n 49u
+tran 20n 54u
 
 * output at the release level, then at 1.5 and 1.95 V
-meas tran vout_release avg v(vout) from=34u to=35u
-meas tran vout_low avg v(vout) from=40u to=42u
-meas tran vout_high avg v(vout) from=47u to=49u
+meas tran vout_release avg v(vout) from=39u to=40u
+meas tran vout_low avg v(vout) from=45u to=47u
+meas tran vout_high avg v(vout) from=52u to=54u
 let release_error_mv = abs(vout_release - 1.2) * 1000
 let low_error_mv = abs(vout_low - 1.2) * 1000
 let high_error_mv = abs(vout_high - 1.2) * 1000

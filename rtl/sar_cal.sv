@@ -24,6 +24,7 @@ module sar_cal (
 
     localparam int HANDOVER_CYCLES = 8;
     localparam int SETTLE_CYCLES   = 4;
+    localparam int START_UP_CYCLES = 13;
     localparam int RELEASE_CYCLES  = 2;
     localparam int BLEED_CYCLES    = 26;
     localparam int START_CYCLES    = 36;
@@ -38,6 +39,7 @@ module sar_cal (
     logic       open_loop;
     logic       released;
     logic       bleeding;
+    logic       handed_over;
 
     // reset while en is low or bo is high
     assign reset_n = en && !bo;
@@ -81,20 +83,25 @@ module sar_cal (
             bit_index <= 3'd4;
             trim      <= 5'b10000;
             released  <= 1'b0;
-            bleeding  <= 1'b0;
-            cmp_clk   <= 1'b0;
-            ready     <= 1'b0;
+            bleeding    <= 1'b0;
+            handed_over <= 1'b0;
+            cmp_clk     <= 1'b0;
+            ready       <= 1'b0;
         end else if (en_sync[1]) begin
             case (phase)
                 // give the keep-alive the output, open the loop and wait for the amplifier at code 16
+                // After en rises the keep-alive is still bringing the output up, and the output's
+                // slope reaches ea's folding node through its lead capacitor, so the first strobe
+                // waits for the output to settle. After a hand-over it has settled already.
                 SETTLE: begin
                     if (!open_loop) begin
                         if (count == HANDOVER_CYCLES - 1) begin
-                            count <= 6'd0;
+                            count       <= 6'd0;
+                            handed_over <= 1'b1;
                         end else begin
                             count <= count + 6'd1;
                         end
-                    end else if (count == SETTLE_CYCLES - 1) begin
+                    end else if (count == (handed_over ? SETTLE_CYCLES : START_UP_CYCLES) - 1) begin
                         count <= 6'd0;
                         phase <= SEARCH;
                         trim  <= trim | trial_mask;

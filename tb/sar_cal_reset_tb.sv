@@ -6,8 +6,8 @@ module sar_cal_reset_tb;
 
     localparam real PERIOD_NS = 500.0;
     localparam int  THRESHOLD = 21;
-    localparam int  CLOSE_CYCLES = 29;
-    localparam int  HANDOVER_CYCLES = 8;
+    localparam int  CLOSE_CYCLES = 38;
+    localparam int  CLOSE_CYCLES_AFTER_BO = 37;
     localparam int  READY_CYCLES = 36;
 
     // Outputs are checked this long after en falls or bo rises, which covers a gate netlist's unit delays.
@@ -136,7 +136,7 @@ module sar_cal_reset_tb;
                                  input int strobe_count, input bit after_bo);
         checks++;
         if (ready_now !== 1'b1 || trim_now !== THRESHOLD[4:0] || strobe_count != 5
-                || close_edge - release_edge != CLOSE_CYCLES + (after_bo ? HANDOVER_CYCLES : 0)
+                || close_edge - release_edge != (after_bo ? CLOSE_CYCLES_AFTER_BO : CLOSE_CYCLES)
                 || ready_edge - close_edge != READY_CYCLES) begin
             failures++;
             $display("FAIL %s: ready=%b trim=%b, %0d strobes, cal fell after %0d cycles, ready rose %0d cycles later",
@@ -155,7 +155,7 @@ module sar_cal_reset_tb;
         edge_at_ready = -1;
         en = 1'b1;
         bo = 1'b0;
-        repeat (100) begin
+        repeat (110) begin
             @(posedge clk);
             #(CHECK_NS) expect_known(where);
         end
@@ -165,7 +165,7 @@ module sar_cal_reset_tb;
     // release, then reset by en or bo after each number of cycles, at two clock phases
     task automatic reset_at_every_cycle(input bit by_bo);
         string name = by_bo ? "bo rose" : "en fell";
-        for (int cycles = 0; cycles <= 70; cycles++) begin
+        for (int cycles = 0; cycles <= 80; cycles++) begin
             for (int phase = 0; phase < 2; phase++) begin
                 forget = 1'b1;
                 #(phase == 0 ? 120.0 : 370.0);
@@ -207,7 +207,7 @@ module sar_cal_reset_tb;
         #(100.0);
         power_on_bo = 1'b0;
         release_edge = edges;
-        repeat (100) begin
+        repeat (110) begin
             @(posedge clk);
             #(CHECK_NS);
             expect_power_on("search after power-up", 1'b0);

@@ -5,8 +5,8 @@
 module sar_cal_tb;
 
     localparam real PERIOD_NS = 500.0;
-    localparam int  CLOSE_CYCLES = 29;
-    localparam int  HANDOVER_CYCLES = 8;
+    localparam int  CLOSE_CYCLES = 38;
+    localparam int  CLOSE_CYCLES_AFTER_BO = 37;
     localparam int  RELEASE_CYCLES = 2;
     localparam int  BLEED_CYCLES = 26;
     localparam int  READY_CYCLES = 36;
@@ -146,15 +146,15 @@ module sar_cal_tb;
     function automatic string phase_name(input int cycles, input real offset_ns);
         int bit_number;
         if (cycles < 2) return "en synchroniser";
-        if (cycles < 6) return "settle count";
-        if (cycles >= 65) return "after ready";
-        if (cycles >= 29) return "start count";
-        if (cycles == 28) return "close";
-        if (offset_ns < CHECK_NS && cycles >= 10 && (cycles - 10) % 4 == 0 && cycles <= 26)
-            return $sformatf("bit %0d decision", 4 - (cycles - 10) / 4);
-        if (cycles >= 26) return "keep-alive release";
-        bit_number = 4 - (cycles - 6) / 4;
-        case ((cycles - 6) % 4)
+        if (cycles < 15) return "settle count";
+        if (cycles >= 74) return "after ready";
+        if (cycles >= 38) return "start count";
+        if (cycles == 37) return "close";
+        if (offset_ns < CHECK_NS && cycles >= 19 && (cycles - 19) % 4 == 0 && cycles <= 35)
+            return $sformatf("bit %0d decision", 4 - (cycles - 19) / 4);
+        if (cycles >= 35) return "keep-alive release";
+        bit_number = 4 - (cycles - 15) / 4;
+        case ((cycles - 15) % 4)
             0:       return $sformatf("bit %0d trial set", bit_number);
             3:       return $sformatf("bit %0d strobe high", bit_number);
             default: return $sformatf("bit %0d waiting", bit_number);
@@ -187,7 +187,7 @@ module sar_cal_tb;
         searching = 1'b1;
 
         // after a brown-out the loop is closed and opens only after the hand-over count
-        close_cycles = (cal === 1'b0) ? CLOSE_CYCLES + HANDOVER_CYCLES : CLOSE_CYCLES;
+        close_cycles = (cal === 1'b0) ? CLOSE_CYCLES_AFTER_BO : CLOSE_CYCLES;
     endtask
 
     // raise bo for width_ns and check every output before the next clock edge
@@ -222,7 +222,7 @@ module sar_cal_tb;
                 wait (ready === 1'b1);
             end
             begin
-                repeat (100) @(posedge clk);
+                repeat (110) @(posedge clk);
                 fail("ready never rose");
             end
         join_any
@@ -463,7 +463,7 @@ module sar_cal_tb;
         $display("sar_cal_tb: %0d searches run", runs);
 
         $display("sar_cal_tb: bo raised 5, 250 and 470 ns after every edge of the sequence, held three cycles");
-        for (int cycles = 0; cycles <= 70; cycles++) cycle_list.push_back(cycles);
+        for (int cycles = 0; cycles <= 80; cycles++) cycle_list.push_back(cycles);
         cycle_list.push_back(120);
         runs = 0;
         foreach (cycle_list[index]) begin
@@ -485,8 +485,8 @@ module sar_cal_tb;
             foreach (pulse_offsets[offset]) begin
                 for (int point = 0; point < 2; point++) begin
                     bo_case($sformatf("bo pulse of %0.0f ns, %0.0f ns after edge %0d", pulse_widths[width],
-                                      pulse_offsets[offset], point == 0 ? 13 : 72),
-                            point == 0 ? 13 : 72, pulse_offsets[offset], pulse_widths[width],
+                                      pulse_offsets[offset], point == 0 ? 22 : 80),
+                            point == 0 ? 22 : 80, pulse_offsets[offset], pulse_widths[width],
                             (5 * runs) % 34 - 1, (13 * runs + 9) % 34 - 1);
                     runs++;
                 end
@@ -499,7 +499,7 @@ module sar_cal_tb;
         for (int kind = 0; kind < 4; kind++) begin
             foreach (together_phases[phase]) begin
                 for (int point = 0; point < ((kind == 1 || kind == 3) ? 2 : 1); point++) begin
-                    together_case(kind, point == 0 ? 13 : 72, together_phases[phase], (9 * runs) % 34 - 1);
+                    together_case(kind, point == 0 ? 22 : 80, together_phases[phase], (9 * runs) % 34 - 1);
                     runs++;
                 end
             end

@@ -147,7 +147,7 @@ en may be tied high, because brown_out also serves as the power-on reset.
 
 ## Operation
 
-While en is low, both regulators are off: the pass gate is held at vin, ea's inputs are both at vref and the trim code is 16. When en rises the keep-alive regulator brings the output to its own level of about 1.23 V while the search runs with the main loop open. The search sets each trim bit from bit 4 down, waits three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision ka_on falls and the keep-alive steps its level to about 1.17 V, under the main loop's, the loop closes three cycles later and the main loop takes the output from below. The keep-alive stops by itself 16 to 18 us after ka_on falls, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 32.5 us after en. doc/logic.md gives the sequence and the logic's registers.
+While en is low, both regulators are off: the pass gate is held at vin, ea's inputs are both at vref and the trim code is 16. When en rises the keep-alive regulator brings the output to its own level of about 1.23 V while the search waits 13 cycles for it and then runs with the main loop open. The search sets each trim bit from bit 4 down, waits three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision ka_on falls and the keep-alive steps its level to about 1.17 V, under the main loop's, the loop closes three cycles later and the main loop takes the output from below. The keep-alive stops by itself 16 to 18 us after ka_on falls, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 37 us after en. doc/logic.md gives the sequence and the logic's registers.
 
 The brown-out detector (spice/brown_out.spice) compares a tap of a res_high_po divider from vin with vref. brown_out rises when vin falls below about 1.42 V and falls when vin climbs above about 1.47 V, a hysteresis of about 50 mV, and it stays high at any supply too low for the comparator to decide. A supply dip below the trip level therefore resets the logic and drops ready, but the main loop stays closed and the keep-alive is turned on, so the output is held as far as vin allows. Once vin is back and the flag falls, the logic waits 8 cycles for the keep-alive to take the output over, opens the loop and runs a whole search. The thresholds follow vref, so they are only as good as the reference at that supply. The datasheet gives the figures, the dip and the power-up.
 

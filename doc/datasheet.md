@@ -35,7 +35,7 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, co
 
 en may be tied high. The brown-out flag is the power-on reset: while vin ramps up, brown_out stays high until vin passes the release level of about 1.47 V, and holds the calibration logic in reset as en low does. You can also drive en from the digital core and drop it for at least one clock cycle to run the calibration again.
 
-While en is low both regulators are off, ea's inputs are both held at vref and the trim code is 16. When en rises, the keep-alive regulator turns on and brings the output to its own level of about 1.23 V, and the search runs with the main loop open. It sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision the keep-alive steps its level down to about 1.17 V, under the main loop's, and three cycles later cal falls and the loop closes onto an output below its target, so the main loop takes the output from below. The keep-alive's amplifier stops by itself 16 to 18 us after its level steps down, once the main loop holds the output alone, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 32.5 us after en. The core must stay in reset until ready is high.
+While en is low both regulators are off, ea's inputs are both held at vref and the trim code is 16. When en rises, the keep-alive regulator turns on and brings the output to its own level of about 1.23 V, and the search waits 13 cycles for it before its first strobe and then runs with the main loop open. It sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision the keep-alive steps its level down to about 1.17 V, under the main loop's, and three cycles later cal falls and the loop closes onto an output below its target, so the main loop takes the output from below. The keep-alive's amplifier stops by itself 16 to 18 us after its level steps down, once the main loop holds the output alone, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 37 us after en. The core must stay in reset until ready is high.
 
 The keep-alive sources at least 150 uA at 1.5 V and ss_cold. While the core draws no more than about 100 uA in reset, the output therefore stays between 1.15 and 1.25 V from about 8 us after en through the search, the close and the release. A larger load during the search pulls the output down to where the keep-alive's current meets it (about 0.25 V at 1 mA), and the main loop brings it up after the close as before.
 

@@ -25,21 +25,23 @@ sar_cal is in reset while en is low or bo is high. In reset, trim is 16 (10000),
 |---|---|---|---|
 | synchronise the release | 2 | 1 us | two flip-flops release the sequencer |
 | hand over | 8, only after a release by bo | adds 4 us | the main loop and the keep-alive both hold the output, then cal rises |
-| settle bias | 4 | 3 us | ea reaches its open-loop level at code 16 |
-| bit 4 to bit 0 | 5 x 4 | 13 us | set the trial bit, wait three cycles, strobe once, then keep the bit if cmp is 0 or clear it if cmp is 1; ka_on falls at the last decision |
-| release | 2 | 14 us | the keep-alive steps to its lower level, under the main loop's |
-| close | 1 | 14.5 us | cal falls, cmp_clk stays low from here on |
-| start | 36 | 32.5 us | bleed_off falls after 26 cycles, ready rises after 36 and stays high until the next reset |
+| settle | 13 after en, 4 after a hand-over | 7.5 us | the keep-alive brings the output up and ea reaches its open-loop level at code 16 |
+| bit 4 to bit 0 | 5 x 4 | 17.5 us | set the trial bit, wait three cycles, strobe once, then keep the bit if cmp is 0 or clear it if cmp is 1; ka_on falls at the last decision |
+| release | 2 | 18.5 us | the keep-alive steps to its lower level, under the main loop's |
+| close | 1 | 19 us | cal falls, cmp_clk stays low from here on |
+| start | 36 | 37 us | bleed_off falls after 26 cycles, ready rises after 36 and stays high until the next reset |
 
-The times in the third column are for a release by en, which finds the loop open. A release by bo finds it closed, and the hand-over adds 4 us to every later time.
+The times in the third column are for a release by en, which finds the loop open. A release by bo finds it closed: the hand-over adds 4 us and the settle is 4.5 us shorter, because the keep-alive has held the output through the hand-over, so every later time is 0.5 us earlier.
 
 ka_on is high from en, in reset and through the search, and only the last decision clears it. It is en and one register combined without the clock, so a brown-out or a stopped clock never turns the keep-alive off while en is high. The keep-alive steps its level from about 1.23 V to about 1.17 V when ka_on falls, the loop closes three cycles later onto an output under its target, and the main loop takes the output from below. The keep-alive's amplifier stops by itself 16 to 18 us after ka_on falls, which leaves the main loop time to come in from below at ss_cold, where it is slowest. The bleeder turns on only once the main loop regulates, so its 48 uA never lands on the keep-alive alone, and ready rises after the keep-alive has stopped.
+
+The settle after en is long because the keep-alive is then still bringing the output up, and the output's slope reaches ea's folding node through its lead capacitor Cf (0.5 pF). In whole-circuit runs with the 4-cycle settle, strobes taken while the output rose moved the search's code by one LSB at 3 of 16 seeds of the model bench, against the model's replay of static block runs.
 
 A larger code raises ea's output, so cmp = 1 means that the trial code is too large. cmp_clk rises on the third clock edge after the trial bit is set, and cmp is sampled one period later, on the edge that lowers cmp_clk. The comparator's SR latch holds its decision during that period. The search picks the largest code whose ea output is below mid, and code 0 if every code is above it.
 
 ## Reset
 
-The reset is asynchronous. As soon as en falls or bo rises, every output takes its reset value without a clock edge, in any phase of the sequence and after ready. A bo pulse of a few nanoseconds is enough. The release passes through the two-flop synchroniser, so a whole search then runs again from code 16 and ready rises 65 cycles after a release by en, or 73 cycles after a release by bo. en and bo are combined into one reset net ahead of the flip-flops, and they set and clear the loop's flip-flop directly.
+The reset is asynchronous. As soon as en falls or bo rises, every output takes its reset value without a clock edge, in any phase of the sequence and after ready. A bo pulse of a few nanoseconds is enough. The release passes through the two-flop synchroniser, so a whole search then runs again from code 16 and ready rises 74 cycles after a release by en, or 73 cycles after a release by bo. en and bo are combined into one reset net ahead of the flip-flops, and they set and clear the loop's flip-flop directly.
 
 A brown-out closes the loop instead of opening it, because the keep-alive's 1 uA amplifier cannot catch a load that the main pass device drops within nanoseconds: with 112 uA on 100 pF the output falls 1.1 V/us. The main loop keeps the output while the keep-alive, already on, takes it over during the brown-out and the 8 cycles of hand-over, and the loop opens only then (doc/notes/logic-brown-out-hand-over.md).
 
@@ -55,6 +57,7 @@ A brown-out closes the loop instead of opening it, because the keep-alive's 1 uA
 | open_loop | 1 | 1 on en low, 0 on bo | main loop open; set and cleared asynchronously, mapped to a flip-flop with set and reset |
 | released | 1 | 0 | keep-alive released after the last decision |
 | bleeding | 1 | 0 | bleeder on after the close |
+| handed_over | 1 | 0 | the hand-over has run, so the settle is short |
 | cmp_clk, ready | 1 each | 0, 0 | registered outputs |
 
 cal is !en or open_loop, ka_on is en and not released, and bleed_off is cal or not bleeding. The other outputs come straight from a flip-flop, so cmp_clk is never a gated clock.
@@ -87,7 +90,7 @@ tb/amp_model.sv stands in for the amplifier and the comparator. The amplifier's 
 | check | testbench | slip that it catches |
 |---|---|---|
 | chosen code for every threshold from -1 to 32 | sar_cal_tb | inverted keep or clear, wrong bit order, lost bit |
-| 29 cycles from the release of reset to cal falling, 37 after a release by bo | both | wrong synchroniser, hand-over, settle or bit length |
+| 38 cycles from the release of reset to cal falling, 37 after a release by bo | both | wrong synchroniser, hand-over, settle or bit length |
 | 36 cycles from cal falling to ready | both | wrong start count |
 | ka_on falling once a search, three cycles before cal falls, and bleed_off falling 26 cycles after it | sar_cal_tb | a keep-alive released late or twice, a bleeder on before the keep-alive stops |
 | ka_on high and cal low 20 ns after bo rises and at every clock edge while bo is high; ka_on low and cal high 20 ns after en falls | both | a keep-alive cleared by the reset, a brown-out that opens the loop |
@@ -104,16 +107,16 @@ tb/amp_model.sv stands in for the amplifier and the comparator. The amplifier's 
 | after bo falls with en high, 37 and 36 cycles, five strobes and the right code (of a new threshold in sar_cal_tb) | both | a synchroniser released by en alone, a decision that survives bo |
 | power-up of a copy with en tied high and bo high, from unknown registers with the clock stopped, then a search after bo falls | sar_cal_reset_tb | a register that bo leaves out of the reset, a false ready at power-up |
 
-The bo cases of sar_cal_tb release en 100 ns after a clock edge (edge 0) and raise bo 5, 250 and 470 ns after each later edge up to edge 70, and after edge 120. bo thus rises in the synchroniser (edges 0 and 1), the settle count (2 to 5), every cycle of each trial bit (trial set, two cycles of waiting, strobe high), just after each decision edge, in the release (26 and 27), the close (28), the start count (29 to 64) and after ready (65 on). The earliest of them raises bo 105 ns after edge 0, 5 ns after en. In these 216 cases bo is held for three cycles. In 32 more cases bo is a pulse of 500, 250, 5 or 2 ns, starting 30, 130, 320 or 470 ns after edge 13 (bit 3, strobe high) or edge 72 (after ready). In 12 cases en and bo change at the same instant, 100 or 380 ns after an edge: both rising, both falling, bo falling as en rises, and bo rising as en falls. The two kinds in which en falls interrupt a search in bit 3 or after ready. The threshold changes while bo is high, so every search after a bo case must find a new code. sar_cal_reset_tb also raises bo after every number of cycles from 0 to 70 at two phases of the clock, with en held high, as it drops en. Six more cases of sar_cal_tb stop the clock after ready at two phases and raise bo for 20 us, then release bo with the clock still stopped, restart the clock before releasing bo, or drop en. In all, sar_cal_tb runs 34 searches, 260 bo cases and 6 stopped-clock cases, and sar_cal_reset_tb makes 978 checks.
+The bo cases of sar_cal_tb release en 100 ns after a clock edge (edge 0) and raise bo 5, 250 and 470 ns after each later edge up to edge 80, and after edge 120. bo thus rises in the synchroniser (edges 0 and 1), the settle count (2 to 14), every cycle of each trial bit (trial set, two cycles of waiting, strobe high), just after each decision edge, in the release (35 and 36), the close (37), the start count (38 to 73) and after ready (74 on). The earliest of them raises bo 105 ns after edge 0, 5 ns after en. In these 246 cases bo is held for three cycles. In 32 more cases bo is a pulse of 500, 250, 5 or 2 ns, starting 30, 130, 320 or 470 ns after edge 22 (bit 3, strobe high) or edge 80 (after ready). In 12 cases en and bo change at the same instant, 100 or 380 ns after an edge: both rising, both falling, bo falling as en rises, and bo rising as en falls. The two kinds in which en falls interrupt a search in bit 3 or after ready. The threshold changes while bo is high, so every search after a bo case must find a new code. sar_cal_reset_tb also raises bo after every number of cycles from 0 to 80 at two phases of the clock, with en held high, as it drops en. Six more cases of sar_cal_tb stop the clock after ready at two phases and raise bo for 20 us, then release bo with the clock still stopped, restart the clock before releasing bo, or drop en. In all, sar_cal_tb runs 34 searches, 290 bo cases and 6 stopped-clock cases, and sar_cal_reset_tb makes 1098 checks.
 
 Four planted faults in tests/faults/ are `[[fault]]` entries of signoff/talon_rail.toml. signoff applies each patch to a copy of the project and requires the logic_bench row to fail there. Each patch starts by saying that it is a deliberate test bug.
 
 | patch | slip | failures with the patch |
 |---|---|---|
-| keep_on_cmp_high.patch | the trial bit is kept when cmp is 1 | 618 |
-| short_settle_wait.patch | the strobe comes after two cycles of settling | 5162 |
-| bo_ignored_in_idle.patch | bo resets the logic only until the sequence reaches IDLE, so a brown-out after ready leaves ready high on the old code | 1188 |
-| ka_on_cleared_by_reset.patch | ka_on follows the reset instead of en, so a brown-out turns the keep-alive off with the main loop | 2774 |
+| keep_on_cmp_high.patch | the trial bit is kept when cmp is 1 | 678 |
+| short_settle_wait.patch | the strobe comes after two cycles of settling | 5540 |
+| bo_ignored_in_idle.patch | bo resets the logic only until the sequence reaches IDLE, so a brown-out after ready leaves ready high on the old code | 1326 |
+| ka_on_cleared_by_reset.patch | ka_on follows the reset instead of en, so a brown-out turns the keep-alive off with the main loop | 3074 |
 
 The counts are from one run of `sh tb/sar_bench.sh` on a patched copy of the RTL for each patch, on 2026-12-25, with the keep-alive and bleeder checks in both testbenches.
 
@@ -123,12 +126,12 @@ The counts are from one run of `sh tb/sar_bench.sh` on a patched copy of the RTL
 
 | figure | routed result |
 |---|---|
-| setup_slack_ns | 244.884 (slow corner) |
-| hold_slack_ns | 0.195 (fast corner) |
+| setup_slack_ns | 245.291 (slow corner) |
+| hold_slack_ns | 0.202 (fast corner) |
 | violations | 0 (router, DRC report and antenna nets) |
 | routed_reset_failures | 0 |
-| logic_iq_ua | 1.666 |
+| logic_iq_ua | 1.745 |
 
-The figures are from the `make sar-flow` run of 2026-12-25 (23:40 UTC) on the RTL with the keep-alive and bleeder outputs. The flow repairs hold with a margin of 0.1 ns (HOLD_SLACK_MARGIN in flow/config.mk), and the routed design keeps 0.195 ns. The run before those outputs were added recorded 244.308 ns, 0.095 ns, no violations and 1.397 uA.
+The figures are from the `make sar-flow` run of 2026-12-26 (00:12 UTC) on the RTL with the keep-alive and bleeder outputs. The flow repairs hold with a margin of 0.1 ns (HOLD_SLACK_MARGIN in flow/config.mk), and the routed design keeps 0.202 ns. The run before those outputs were added recorded 244.308 ns, 0.095 ns, no violations and 1.397 uA.
 
-logic_iq_ua is the total power of the tt_025C_1v80 corner divided by 1.8 V, with the clock running and every other net still, as in the idle state after calibration. The block holds 25 flip-flops, one of them open_loop's with set and reset (sky130_fd_sc_hd__dfbbp_1).
+logic_iq_ua is the total power of the tt_025C_1v80 corner divided by 1.8 V, with the clock running and every other net still, as in the idle state after calibration. The block holds 27 flip-flops, one of them open_loop's with set and reset (sky130_fd_sc_hd__dfbbp_1).
