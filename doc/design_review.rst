@@ -185,5 +185,40 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR26
      - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
      - moderate
-     - The calibrate run keeps its 20 ns step ceiling and stops at 33 us (DR9), which holds a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder, and the clean-clone run of .ci/run of 2026-12-25 (21:21 UTC) used 61.7 minutes of user CPU time (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
+     - The calibrate run keeps its 20 ns step ceiling and stopped at 33 us (DR9, 45 us since the keep-alive), which held a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder. With the keep-alive, whose search waits for the output and whose release runs to 45 us, and a dozen more whole-circuit runs, the clean-clone run of .ci/run of 2026-12-26 (00:13 UTC) used 79.5 minutes of user CPU time (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
      - own row ``bo_hysteresis`` at every corner with 8 seeds, which the planted fault ``bo_hysteresis_open`` fails (2.1 mV with the switch's gate on vss, at tt in a ``signoff sim`` run on a patched copy); the user CPU time of ``time make test``, given in the README
+
+Review of the keep-alive regulator
+----------------------------------
+
+The plan for the keep-alive regulator was read in the same way, and four of its cases bear on the part built so far. DR30 and DR31 concern the sleep mode, which is not built yet (``signoff/pending``). Every figure below is from the whole run of 2026-12-26 (00:13 UTC) in a clean-clone run of .ci/run, on the extracted top cell and the keep-alive's own extraction, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The bleeder (w=18 l=2, about 48 uA) followed the main loop's power, so it was on through every search. At ss_cold with 100 uA of load the keep-alive, sized for 100 uA, would have to source about 160 uA, saturates, and the output settles near 0.56 V.
+     - serious
+     - The bleeder has a series switch and is on only once the main loop holds the output alone: the logic's bleed_off is high while the loop is open and falls 26 cycles after the close (doc/notes/logic-bleeder-after-keep-alive.md). The keep-alive's pass device (24/0.15 um) sources 576 uA at ss_cold and 1.5 V with its gate at its lowest, and 221 uA with 1.35 V in and 1.17 V out (keep_alive_drive on the extracted cell).
+     - own rows ``keep_alive_calibrate_low`` and ``keep_alive_dip`` at 100 uA, every corner (1.171 V worst, ss_hot); ``bleeder_sink_current`` in ``signoff/bleeder.toml`` with the switch closed
+   * - DR28
+     - The keep-alive is untrimmed and the main output is within 8 mV, so which regulator is higher could be random per seed. With the keep-alive lower the output falls at entry before its 1 uA amplifier can move its gate. With it higher, dropping ka_on leaves the output falling while ea climbs down from its top rail.
+     - serious
+     - The keep-alive's level sits about 28 mV above 1.2 V (a ratioed input pair, 30 um on vref against 18 um on the tap). A release by the gate, as the plan had it, still dropped the output to 1.0 to 1.05 V, because ea closes at its top rail and needs up to 13 us at ss_cold to bring its gate down. The level therefore steps to about 1.17 V when ka_on falls, three of the five vref fingers going to vss, so the main loop takes the output from below while the keep-alive still holds it, and the amplifier stops 16 to 18 us later (doc/notes/keep-alive-gate-release.md).
+     - own row ``keep_alive_level`` at 0, 10 and 100 uA, every corner, 8 seeds (1.215 to 1.234 V); ``keep_alive_calibrate_low`` and ``keep_alive_calibrate_high`` through the search, the close and the release at 100 uA (1.171 to 1.247 V over the corners)
+   * - DR29
+     - A brown-out resets sar_cal, whose release needs clock edges. If the reset also cleared ka_on, both regulators would stay off. If it opened the main loop, the output would fall at 1.1 V/us before the keep-alive could take it.
+     - serious
+     - ka_on is en and one register combined without the clock, and the reset clears only the register, so ka_on stays high through any reset while en is high. A brown-out closes the main loop instead of opening it, so the main loop and the keep-alive hold the output together, and after the flag falls the logic waits 8 cycles before it opens the loop (doc/notes/logic-brown-out-hand-over.md). The keep-alive's pass gate goes to vin at once while vref or ibias is absent.
+     - the logic bench's bo cases in every phase, en falling, and bo with the clock stopped (released before and after the clock restarts), with the planted fault ``logic_ka_on_cleared_by_reset`` caught; own rows ``keep_alive_brown_out`` and ``keep_alive_brown_out_rerun``, vin to 1.35 V with 1 us edges for 10 us at 100 uA (1.155 V worst, ff_hot)
+   * - DR32
+     - The load step of the keep-alive was estimated at 30 mV for a 200 kHz crossover. The deviation S / (C (2 pi fc) squared) gives 63 mV, and the crossover is lowest at the step's light end.
+     - moderate
+     - Miller compensation from the pass gate to vout (36 x 36 um, 2.6 pF) with an 81 kOhm zero resistor puts the crossover at 231 to 349 kHz at no load over the corners (keep_alive_loop on the extracted cell).
+     - own rows ``keep_alive_load_step`` (22.7 mV worst, ss_hot) and ``keep_alive_phase_margin`` at 0, 10, 100 and 150 uA (63.7 deg worst, ss_hot at no load), every corner; the planted fault ``keep_alive_small_cc`` in ``signoff/keep_alive.toml`` draws Cc at 16 x 16 um in netlist and layout and is caught by the phase margin

@@ -30,70 +30,80 @@ Every figure below is from `signoff` with the kit's models. Every block is drawn
 <!-- results table, typed out by make results -->
 | Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |
 |---|---|---|---|---|---|---|
-| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.056 to 1.577 (8 samples) | 4.081 | ff_hot sample 8 | met | ldo_core, the drawn top |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.916 | 0.916 | tt | met | ldo_core, the drawn top |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.916 | 2.966 | ff_hot | met | ldo_core, the drawn top |
-| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 23.51 to 23.51 (8 samples) | 23.507 | ss_cold sample 2 | met | ldo_core, the drawn top |
-| Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 116.4 | 116.44 | tt iload=0.0 | met | ldo_core, the drawn top |
-| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 69.34, 66.79, 55.4, 65.2 | 48.833 | ss_cold iload=0.001 | met | ldo_core, the drawn top |
+| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.01 to 1.555 (8 samples) | 3.604 | ff_hot sample 8 | met | ldo_core, the drawn top |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.913 | 0.913 | tt | met | ldo_core, the drawn top |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.913 | 2.963 | ff_hot | met | ldo_core, the drawn top |
+| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 37.01 to 37.01 (8 samples) | 37.009 | ss_cold sample 3 | met | ldo_core, the drawn top |
+| Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 116.3 | 116.35 | tt iload=0.0 | met | ldo_core, the drawn top |
+| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 69.11, 65.78, 55.19, 68.58 | 49.191 | ss_cold iload=0.001 | met | ldo_core, the drawn top |
 | Output at 10 mA against its value at 1 mA | at most 1 % | 0.01488 | 0.0077969 | ss_cold | met | ldo_core, the drawn top |
-| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 135.9 | 176.16 | ff_hot | met | ldo_core, the drawn top |
-| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 178.9 | 226.92 | ff_hot | met | ldo_core, the drawn top |
-| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0008942 to 0.001223 (4 samples) | 0.20974 | ff_hot sample 3 | met | ldo_core |
-| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.362 | ss_hot | missed (stretch) | ldo_core, the drawn top |
+| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 139.2 | 179.74 | ff_hot | met | ldo_core, the drawn top |
+| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180 | 227.89 | ff_hot | met | ldo_core, the drawn top |
+| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0003454 to 0.002479 (4 samples) | 0.2114 | ff_hot sample 3 | met | ldo_core |
+| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.363 | ss_hot | missed (stretch) | ldo_core, the drawn top |
 | Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.64 | 50.953 | ff_hot | met (stretch) | ldo_core, the drawn top |
 | Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 244.3 | 244.31 | tt | met | none (logic) |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.095 | 0.095 | tt | met | none (logic) |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 245.3 | 245.29 | tt | met | none (logic) |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.202 | 0.202 | tt | met | none (logic) |
 | Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
-| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.133, 0.738 | 10.096 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
+| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.134, 0.735 | 10.119 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
 | The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 1 | tt sample 1 | met | ldo_core |
-| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9148 | 0.91477 | tt | met | ldo_core |
-| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.166 | 1.1658 | tt | measured (stretch) | ldo_core, the drawn top |
+| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9148 | 0.91478 | tt | met | ldo_core |
+| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.345 | 1.3445 | tt | measured (stretch) | ldo_core, the drawn top |
 | Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 155 | 119.56 | ss_cold | met | ldo_core, the drawn top |
 | Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 89.9 | 108.3 | ss_cold | met | ldo_core, the drawn top |
-| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.235 | 9.2346 | tt | measured (stretch) | ldo_core, the drawn top |
+| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.22 | 9.2203 | tt | measured (stretch) | ldo_core, the drawn top |
 | Untrimmed offset as a share of the trim DAC's half range, every sample | at most 1 | 0.001963 to 0.5405 (8 samples) | 0.57533 | ss_cold sample 7 | met | ea, trim_dac, pass_device, rzcz, comparator, mid_ref, cal_switches |
 | Sigma of the untrimmed offset as a share of the DAC's half range (four sigma within range) | sigma at most 0.25 | 0.1727 | 0.17996 | ss_cold, sigma of 8 samples | met | ea, trim_dac, pass_device, rzcz, comparator, mid_ref, cal_switches |
-| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 14.02 | 12.218 | ff_hot | met | ldo_core, the drawn top |
+| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 14.02 | 12.219 | ff_hot | met | ldo_core, the drawn top |
 | Feedback mux on-resistance at 0.9 V, which keeps the tap's pole far above the crossover (DR2, DR3) | at most 5000 Ohm | 436.5 | 4346.1 | ss_cold | met | cal_switches |
 | Comparator decides 1 mV of overdrive right in both polarities | at least 1 | 1 | 1 | tt | met | comparator |
 | Clock edge to output at 1 mV of overdrive, within the strobe's high phase | at most 250 ns | 2.294 | 9.072 | ss_cold | met | comparator |
 | Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 554.3 | 114.16 | ss_cold | met | ldo_core, the drawn top |
-| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 157 | -138.19 | ff_hot | missed | ldo_core, the drawn top |
-| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0 | 0.001 | ff_hot | met | ldo_core, the drawn top |
-| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.3058 to 2.618 (16 samples) | 2.0615 | ss_cold hold_temp=85 sample 8 | met | ldo_core, the drawn top |
-| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.1249 to 1.28 (16 samples) | 1.1493 | ss_hot hold_temp=-20 sample 6 | met | ldo_core, the drawn top |
+| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 157 | -138.31 | ff_hot | missed | ldo_core, the drawn top |
+| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0.012 | 0.064 | ss_hot | met | ldo_core, the drawn top |
+| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.3351 to 2.308 (16 samples) | 2.447 | ss_cold hold_temp=85 sample 4 | met | ldo_core, the drawn top |
+| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.009473 to 1.547 (16 samples) | 1.4963 | ss_hot hold_temp=-20 sample 1 | met | ldo_core, the drawn top |
 | After vin dips to 1.2 V for 5 us, ready falls, a whole search runs again and ready rises | at least 1 | 1 | 1 | tt | met | ldo_core, the drawn top |
-| Output error at 1 mA after the search that follows a supply dip | at most 8 mV | 0.916 | 2.966 | ff_hot | met | ldo_core, the drawn top |
-| Time from vin's return after a dip to ready high with the output within 8 mV of 1.2 V | at most 40 us | 23.81 | 24.407 | ss_cold | met | ldo_core, the drawn top |
+| Output error at 1 mA after the search that follows a supply dip | at most 8 mV | 0.914 | 2.965 | ff_hot | met | ldo_core, the drawn top |
+| Time from vin's return after a dip to ready high with the output within 8 mV of 1.2 V | at most 40 us | 36.81 | 37.416 | ss_cold | met | ldo_core, the drawn top |
 | ready high before a whole search at a power-up with en tied high, vin ramped from 0 in 10 us (DR22) | at most 0 | 0, 0 | 0 | tt late_bias=0 | met | ldo_core, the drawn top |
 | ready high at the end of a power-up with en tied high | at least 1 | 1, 1 | 1 | tt late_bias=0 | met | ldo_core, the drawn top |
-| Output error at 1 mA after a power-up with en tied high | at most 8 mV | 0.916, 0.916 | 2.966 | ff_hot late_bias=0 | met | ldo_core, the drawn top |
-| Output error at 1.5 and 1.95 V, 1 mA, with the code found with vin held at 1.45 V (DR21) | at most 8 mV | 0.212 to 1.87 (8 samples) | 4.251 | ff_hot sample 5 | met | ldo_core, the drawn top |
+| Output error at 1 mA after a power-up with en tied high | at most 8 mV | 0.915, 0.914 | 2.965 | ff_hot late_bias=1 | met | ldo_core, the drawn top |
+| Output error at 1.5 and 1.95 V, 1 mA, with the code found with vin held at 1.45 V (DR21) | at most 8 mV | 0.997 to 2.266 (8 samples) | 4.117 | ff_hot sample 3 | met | ldo_core, the drawn top |
 | Calibration completes with vin held at 1.45 V, the lowest release level (DR21) | at least 1 | 1 to 1 (8 samples) | 1 | tt sample 1 | met | ldo_core, the drawn top |
 | Error amplifier tail Vds above Vdsat with vin at 1.45 V (DR21) | at least 50 mV | 151.7 | 119.12 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
 | Least Vds above Vdsat of the PMOS folding sources and cascodes with vin at 1.45 V (DR21) | at least 50 mV | 86.84 | 103.46 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
 | Brown-out flag raised while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA | at most 0 | 0 | 0 | tt | met | ldo_core, the drawn top |
-| Output deviation while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA, for the datasheet | none (mV) | 25.2 | 25.201 | tt | measured (stretch) | ldo_core, the drawn top |
-| Supply at which the brown-out flag falls on a ramp up at 0.5 mV/us, every corner and mismatch sample | at least 1.45, at most 1.49 V | 1.468 to 1.48 (16 samples) | 1.48 | ss_hot sample 5 | met | brown_out |
-| Supply at which the brown-out flag rises on a ramp down at 0.5 mV/us, every corner and mismatch sample | at least 1.35 V | 1.418 to 1.429 (15 samples) | 1.4172 | ss_hot sample 4 | met | brown_out |
-| Release level above the trip level, both read on ramps slow enough that the comparator's delay adds nothing | at least 20 mV | 49.85 to 50.31 (8 samples) | 49.848 | tt sample 4 | met | brown_out |
-| Brown-out flag at half of vin after vin crosses the trip level, falling from 1.8 to 1.2 V at 1 V/us | at most 2 us | 0.4026 | 0.4838 | ss_hot | met | brown_out |
-| Least bo/vin on power-up ramps from 0.8 V, up to the release level with ibias and vref, and up to 1.8 V without either | at least 0.9 | 0.9971 | 0.99537 | ss_hot | met | brown_out |
-| Brown-out detector's current from vin at 1.8 V, within the quiescent current budget | at most 1 uA | 0.8435 | 0.84354 | tt | met (stretch) | brown_out |
-| Calibration logic's supply current at 1.8 V, clock running, idle after calibration, from the routed netlist's power report | none (uA) | 1.397 | 1.397 | tt | measured (stretch) | none (logic) |
+| Output deviation while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA, for the datasheet | none (mV) | 25.29 | 25.286 | tt | measured (stretch) | ldo_core, the drawn top |
+| Supply at which the brown-out flag falls on a ramp up at 0.5 mV/us, every corner and mismatch sample | at least 1.45, at most 1.49 V | 1.473 to 1.479 (15 samples) | 1.4798 | ss_hot sample 5 | met | brown_out |
+| Supply at which the brown-out flag rises on a ramp down at 0.5 mV/us, every corner and mismatch sample | at least 1.35 V | 1.423 to 1.429 (16 samples) | 1.4222 | ss_hot sample 8 | met | brown_out |
+| Release level above the trip level, both read on ramps slow enough that the comparator's delay adds nothing | at least 20 mV | 50.01 to 50.44 (8 samples) | 50.011 | tt sample 8 | met | brown_out |
+| Brown-out flag at half of vin after vin crosses the trip level, falling from 1.8 to 1.2 V at 1 V/us | at most 2 us | 0.4132 | 0.494 | ss_hot | met | brown_out |
+| Least bo/vin on power-up ramps from 0.8 V, up to the release level with ibias and vref, and up to 1.8 V without either | at least 0.9 | 0.9977 | 0.99628 | ss_hot | met | brown_out |
+| Brown-out detector's current from vin at 1.8 V, within the quiescent current budget | at most 1 uA | 0.8444 | 0.84439 | tt | met (stretch) | brown_out |
+| Calibration logic's supply current at 1.8 V, clock running, idle after calibration, from the routed netlist's power report | none (uA) | 1.745 | 1.745 | tt | measured (stretch) | none (logic) |
+| Keep-alive's output at 0, 10 and 100 uA with the divider, above the main loop's 1.208 V at every seed (DR28) | at least 1.21, at most 1.25 V | 1.22 to 1.228 (24 samples) | 1.2149 | ss_cold iload=0.0001 sample 8 | met | divider, keep_alive |
+| Keep-alive loop phase margin at 0, 10, 100 and 150 uA with the divider and 100 pF | at least 45 deg | 67.27, 81.07, 109.2, 112.9 | 63.732 | ss_hot iload=0.0 | met | divider, keep_alive |
+| Keep-alive's output for a load step from 0 to 100 uA and back with 10 us edges, against its level before the step (DR32) | at most 60 mV | 13.54 | 22.703 | ss_hot | met | divider, keep_alive |
+| Least output at 100 uA from 8 us after en through the search, the close and the keep-alive's release | at least 1.15 V | 1.173 | 1.1707 | ss_hot iload=0.0001 | met | ldo_core, the drawn top |
+| Highest output at 100 uA from 8 us after en through the search, the close and the keep-alive's release | at most 1.25 V | 1.243 | 1.2466 | ff_hot iload=0.0001 | met | ldo_core, the drawn top |
+| Least output at 100 uA from 2 us after vin returns from a dip to 1.2 V through the search that follows | at least 1.15 V | 1.173 | 1.1707 | ss_hot iload=0.0001 | met | ldo_core, the drawn top |
+| Least output at 100 uA while vin falls to 1.35 V, below the trip level, with 1 us edges for 10 us, and through the search that follows | at least 1.15 V | 1.173 | 1.1549 | ff_hot dip_level=1.35 dip_width=1e-05 edge_time=1e-06 iload=0.0001 | met | ldo_core, the drawn top |
+| After vin falls to 1.35 V with 1 us edges for 10 us at 100 uA, ready falls, a whole search runs again and ready rises | at least 1 | 1 | 1 | tt dip_level=1.35 dip_width=1e-05 edge_time=1e-06 iload=0.0001 | met | ldo_core, the drawn top |
+| ka_on falls before ready rises at the end of a search at 1 mA | at least 1 | 1 | 1 | tt | met | ldo_core, the drawn top |
+| Keep-alive's current from vin at no load once ready is high, whole circuit on transistors | at most 0.2 uA | 0.02746 | 0.027456 | tt iload=0.0 | met | ldo_core, the drawn top |
 
-The table was typed out by `make results` (scripts/results_table.py) from the whole `signoff run` of 2026-12-25 and, for the rows that the configuration sets at other corners, `signoff sim --corner tt` runs of their benches.
+The table was typed out by `make results` (scripts/results_table.py) from the whole `signoff run` of 2026-12-26 and, for the rows that the configuration sets at other corners, `signoff sim --corner tt` runs of their benches.
 <!-- end of results table -->
 
 Rows that are still missed are listed with their figures in signoff/pending, and no release is cut while one stands there.
 
 ## Layout
 
-Every block of the core is drawn with klayout.db by one file of layout/ for each cell, on the shared device drawing of layout/devices.py, and `make gds` writes the cells into build/gds (never committed). ldo_core is the top cell: it places the ten leaves in two rows on either side of a wiring channel and joins them by explicit straps, one met4 track a net in the channel, met3 and met2 drops from the pins that face it, and met5 over a leaf for a pin on its far edge. drive and gate stay two pins, joined only in talon_ldo, so the loop bench can break the loop there (DR23), and inp, ea_out, fold_b and mid carry labels for the benches that force or read them.
+Every block of the core is drawn with klayout.db by one file of layout/ for each cell, on the shared device drawing of layout/devices.py, and `make gds` writes the cells into build/gds (never committed). ldo_core is the top cell: it places the eleven leaves in two rows on either side of a wiring channel and joins them by explicit straps, one met4 track a net in the channel, met3 and met2 drops from the pins that face it, and met5 over a leaf for a pin on its far edge. drive and gate stay two pins, joined only in talon_ldo, so the loop bench can break the loop there (DR23), and inp, ea_out, fold_b and mid carry labels for the benches that force or read them.
 
-The core measures 285.8 x 203.4 um, 0.058 mm2, and the calibration logic is routed apart from it (doc/logic.md). Each cell and the top have their own sign-off configuration of kind analog (signoff/CELL.toml), with DRC in the kit's KLayout and Magic decks, LVS by Magic and Netgen, and one row on a bench that holds only that cell. Every bench of signoff/talon_rail.toml that holds the core simulates the extraction of the drawn top (Magic, capacitance only), and a bench that holds one leaf alone simulates that leaf's extraction.
+The core measures 364.3 x 204.6 um, 0.075 mm2, and the calibration logic is routed apart from it (doc/logic.md). Each cell and the top have their own sign-off configuration of kind analog (signoff/CELL.toml), with DRC in the kit's KLayout and Magic decks, LVS by Magic and Netgen, and one row on a bench that holds only that cell. Every bench of signoff/talon_rail.toml that holds the core simulates the extraction of the drawn top (Magic, capacitance only), and a bench that holds one leaf alone simulates that leaf's extraction.
 
 ![ldo_core](doc/layout/ldo_core.png)
 
@@ -104,12 +114,13 @@ The core measures 285.8 x 203.4 um, 0.058 mm2, and the calibration logic is rout
 | pass_device | ![pass_device](doc/layout/pass_device.png) | 42.5 x 51.5 | 50 fingers of 50 um in five groups of ten, each group between two well taps, gate bars at both ends joined by trunks at both sides, alternating vin and vout met2 strips over the fingers, met2 rails 5 um wide for 10 mA at 85 C; turned a quarter in the top | full_load_current, 10.7 mA at ss_cold with 0.3 V dropout (at least 10) |
 | rzcz | ![rzcz](doc/layout/rzcz.png) | 114.6 x 137.2 | Rz in three straight segments joined on met1, Cz as four MIM units on one met3 plate | cz_at_gate, 24.7 pF at ff_hot (at least 20) |
 | divider | ![divider](doc/layout/divider.png) | 138.6 x 45.4 | eight units of 2.85 x 107.5 um laid flat in the order B B B A A B B B between end dummies (DR24), Cff on a MIM beside them | divider_ratio_error, 1.4e-11 % at ss_hot (at most 0.05 %) |
-| bleeder | ![bleeder](doc/layout/bleeder.png) | 6.4 x 12.7 | two fingers of 9 um over a p-tap | bleeder_sink_current, 54.2 uA at ss_cold, 40.7 uA at ff_hot (36 to 57 uA) |
+| bleeder | ![bleeder](doc/layout/bleeder.png) | 8.7 x 12.7 | two fingers of 9 um over a p-tap, and the series switch as two fingers of 8 um in a well tied to vout | bleeder_sink_current, 54.1 uA at ss_cold, 40.7 uA at ff_hot (36 to 57 uA) |
 | comparator | ![comparator](doc/layout/comparator.png) | 28.2 x 12.0 | core mirrored about the tail, input pair as single 0.5 um lvt fingers with dummy poly at both ends (DR25), the cross-coupled nets swapping tracks at the centre | comparator_decision_in_strobe, 9.0 ns at ss_cold (at most 250 ns) |
 | mid_ref | ![mid_ref](doc/layout/mid_ref.png) | 26.3 x 57.1 | each leg as four 50 um segments interleaved with the other's between dummies, switches and buffers beside them, the hold capacitor on a MIM above | mid_level, 2.70 mV at ss_cold (at most 20 mV) |
 | cal_switches | ![cal_switches](doc/layout/cal_switches.png) | 20.6 x 27.1 | each lvt NMOS switch in its own p-well pocket inside deep n-well, its body strapped to the net it passes, each PMOS switch in a well tied to its body net | mux_on_resistance, 4346 Ohm at ss_cold (at most 5000 Ohm) |
-| brown_out | ![brown_out](doc/layout/brown_out.png) | 85.4 x 111.5 | 19 units of two 100 um segments with a dummy between every two, the seven units above the tap in the middle, the comparator's pair and loads side by side | bo_delay, 0.47 us at ss_hot (at most 2 us) |
-| ldo_core | top, above | 285.8 x 203.4 | the leaves in two rows on a met4 channel, drive and gate apart | core_phase_margin, 48.8 deg at ss_cold and 1 mA (at least 40 deg) |
+| brown_out | ![brown_out](doc/layout/brown_out.png) | 90.2 x 111.5 | 19 units of two 100 um segments with a dummy between every two, the seven units above the tap in the middle, the comparator's pair and loads side by side, the port's two-inverter buffer at the end of the device column | bo_delay, 0.50 us at ss_hot into 1 pF (at most 2 us) |
+| keep_alive | ![keep_alive](doc/layout/keep_alive.png) | 67.5 x 70.8 | input pair as five vref and three tap fingers of 6/2 um in two diffusions with the fixed vref fingers symmetric about the centre, the mirror and the pass device beside them, the timer's capacitor, Rz and Cc on MIM and poly above | keep_alive_phase_margin, 63.8 deg at ss_hot with no load (at least 45 deg) |
+| ldo_core | top, above | 364.3 x 204.6 | the leaves in two rows on a met4 channel, drive and gate apart, the keep-alive's supply on its own port vin_keep | core_phase_margin, 49.2 deg at ss_cold and 1 mA (at least 40 deg) |
 
 The figures are from the `signoff run` of each configuration in the clean-clone run that the Getting started section names. `make pictures` renders the pictures with layout/render.py.
 
@@ -122,9 +133,9 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run`, which runs `make test`, took 10.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-25 (21:21 UTC), with 61.7 minutes of user CPU time, within the project's budget of 110 minutes. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 384 instances, 50 of them the pass device's fingers, and a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder, well under the 60 s that the plan allowed a whole-circuit run on the drawn top. With the pass device drawn as 250 fingers of 10 um the same clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
+`.ci/run`, which runs `make test`, took 13.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (00:13 UTC), with 79.5 minutes of user CPU time, within the project's budget of 110 minutes. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 439 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
 
-Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
+Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, dip, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 
 `signoff` judges what the project builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, and `make test` passes on it.
 

@@ -39,7 +39,29 @@ While en is low both regulators are off, ea's inputs are both held at vref and t
 
 The keep-alive sources at least 150 uA at 1.5 V and ss_cold. While the core draws no more than about 100 uA in reset, the output therefore stays between 1.15 and 1.25 V from about 8 us after en through the search, the close and the release. A larger load during the search pulls the output down to where the keep-alive's current meets it (about 0.25 V at 1 mA), and the main loop brings it up after the close as before.
 
-When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. This inrush peaks at 1.14 to 1.27 mA at 1 mA load over the four corners (1.17 mA at tt, 1.27 mA at ss_cold) and at 0.53 mA with no load at tt. At 10 mA the supply current rises straight to its steady 10.12 mA at tt with no peak above it. The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted top cell.
+When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. With the keep-alive holding the output below the main loop's target, this inrush peaks at 1.18 to 1.40 mA at 1 mA load over the four corners (1.34 mA at tt, 1.40 mA at ff_hot). The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted top cell, in the whole run that the Results section names. The earlier figures at no load and at 10 mA were not taken again.
+
+## Keep-alive regulator
+
+The keep-alive regulator holds the output whenever en is high and the main loop is open: through the search after en, through a brown-out, and through the search that follows it. It is a 1 uA amplifier mirrored from ibias, with an NMOS pair that compares vref with the main divider's tap, a pfet_01v8 pass device of 24/0.15 um and Miller compensation of 2.6 pF with an 81 kOhm zero resistor. Its supply comes in on a pin of its own in the analog core, ldo_core's vin_keep, which talon_ldo ties to vin through a 0 V source so that the benches can read its current.
+
+Its level sits about 28 mV above the main loop's, so the two regulators never fight at entry. When the search ends the logic lowers ka_on, three of the five fingers on the vref side of the keep-alive's input pair go to vss, and its level steps to about 1.17 V, under the main loop's. The main loop then closes onto an output below its target and takes it from below while the keep-alive still holds it. A timer inside the keep-alive stops its amplifier and pulls its pass gate to vin 16 to 18 us after ka_on falls, once the main loop holds the output alone. While vref or ibias is absent the pass gate is pulled to vin at once.
+
+| parameter | conditions | figure | limit | view |
+|---|---|---|---|---|
+| level | 0, 10 and 100 uA with the divider, every corner, 8 seeds a corner | 1.215 to 1.234 V | 1.21 to 1.25 V (own row) | extracted keep-alive |
+| level after release | 100 uA, 4 us after ka_on falls, every corner | 1.170 to 1.176 V | none | extracted keep-alive, keep_alive_off in `signoff/keep_alive.toml` |
+| phase margin | 0, 10, 100 and 150 uA, 100 pF, every corner | 63.7 deg worst (ss_hot, no load) | at least 45 deg (own row) | extracted keep-alive |
+| load step | 0 to 100 uA and back, 10 us edges | 22.7 mV worst (ss_hot) | at most 60 mV (own row) | extracted keep-alive |
+| output through calibration | 100 uA, from 8 us after en through the search, the close and the release, every corner | 1.171 to 1.247 V | 1.15 to 1.25 V (own rows) | extracted top, whole circuit |
+| keep-alive current once ready | no load, tt | 0.027 uA (0.25 uA at ff_hot and 100 uA in a `signoff sim` run of the calibrate bench) | at most 0.2 uA at tt (own row) | extracted top, whole circuit |
+| own current while on | no load | 0.89 to 1.20 uA | none | extracted keep-alive |
+
+The level and the release figures that are not rows come from `signoff sim` runs of the keep_alive_level and keep_alive_off benches on the extracted cell (2026-12-25), and the others from the whole run that the Results section names. At ff_hot the cell draws 0.24 uA once stopped, mostly through the long pull-ups that sense vref and ibias, which stay on whatever ka_on does.
+
+When ka_on falls, the three fingers' gates swing from vref to vss within nanoseconds, and their overlap capacitance kicks the keep-alive's pass gate, so the output rises by 17 to 35 mV for well under a microsecond before it steps down (1.247 V at ff_hot and 100 uA, 1.253 V at tt and 1 mA, in the calibrate curves of the same whole run). A slower pull-down of the step node would remove the kick, and is not built yet.
+
+A core that draws more than the keep-alive can source during a search pulls the output down to where the two currents meet (about 0.25 V at 1 mA), and the main loop brings it back after the close as before. The keep-alive does not limit its own current into a short.
 
 ## Brown-out flag
 
@@ -47,53 +69,62 @@ The brown-out detector compares a tap of a res_high_po divider from vin with vre
 
 | parameter | conditions | figure | limit |
 |---|---|---|---|
-| release level (flag falls) | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.480 V | 1.45 to 1.49 V |
-| trip level (flag rises) | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.417 to 1.430 V | at least 1.35 V |
-| hysteresis | release level above trip level, same ramps | 49.8 to 50.8 mV | at least 20 mV |
-| delay | vin falling from 1.8 to 1.2 V at 1 V/us, every corner | 0.39 to 0.48 us | at most 2 us |
-| flag on a power-up ramp | least brown_out/vin from 0.8 V to the release level, and to 1.8 V without vref or ibias, every corner | 0.995 | at least 0.9 |
-| supply current | vin at 1.8 V, tt | 0.84 uA (0.96 uA at ff_hot) | within the quiescent current |
+| release level (flag falls) | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.472 to 1.480 V | 1.45 to 1.49 V |
+| trip level (flag rises) | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.422 to 1.429 V | at least 1.35 V |
+| hysteresis | release level above trip level, same ramps | 50.0 to 50.9 mV | at least 20 mV |
+| delay | vin falling from 1.8 to 1.2 V at 1 V/us, to half of vin at the port with 1 pF, every corner | 0.40 to 0.49 us | at most 2 us |
+| flag on a power-up ramp | least of bo/vin and brown_out/vin from 0.8 V to the release level, and to 1.8 V without vref or ibias, every corner | 0.996 | at least 0.9 |
+| supply current | vin at 1.8 V, tt | 0.84 uA (1.09 uA at ff_hot, the buffer's leakage included) | within the quiescent current |
 
 The figures are from the whole run that the Results section names, on the detector's extracted layout. Because the thresholds are ratios of vref, they are only as good as the reference at that supply. A vref 1 % high raises both levels by 1 % (about 15 mV). A reference that is not yet settled when vin passes 1.47 V moves the release level with it, and the output stage keeps the flag high only while vref is below about one threshold voltage. The comparator's offset and the divider's mismatch add a spread of about 2 mV sigma at vin.
 
 A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At 1 mA such a step moves the output by 25.2 mV at tt and by 34.4 mV at ff_hot, and the flag stays below 25 mV.
 
-If vin dips below the trip level while en is high, the flag rises within the delay above, ready falls at once and the pass device is turned off, so the output falls toward 0 V for as long as the flag is high. When vin returns above the release level, a whole search runs again from code 16 and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 23.8 us after vin's return, with the output 0.92 mV from 1.2 V. At ss_cold and ss_hot, where the dip starts from 1.5 V, it takes 24.4 us.
+If vin dips below the trip level while en is high, the flag rises within the delay above and ready falls at once. The main loop stays closed and the keep-alive turns on, so the output is held as far as vin allows. When vin returns above the release level, the logic waits 8 cycles for the keep-alive to take the output over, opens the loop and runs a whole search from code 16, and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 36.8 us after vin's return, with the output 0.91 mV from 1.2 V, and 37.4 us at worst (ss_cold), against the 24.4 us of the detector without the keep-alive: the hand-over and the longer settle and start of the search add the rest. At 100 uA the output stays at or above 1.171 V from 2 us after vin's return through the search that follows (ss_hot), and falls to 1.123 V during the dip itself (ff_hot), where vin is below the output.
 
-At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level. ready rises after five strobes, 32.5 us after the start of the ramp, and 38.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from the same whole run, on the extracted top cell.
+A brown-out to 1.35 V, below the trip level but above the output, is held by the keep-alive throughout. With vin falling to 1.35 V in 1 us, held there for 10 us and returning in 1 us at 100 uA, the output stays at or above 1.155 V at every corner (ff_hot is lowest, 1.173 V at tt), and a whole search and ready follow. The lowest point is at the falling edge, where the main loop still holds the output and answers the line step. With the fall at 1 V/us instead (0.6 us from 1.95 V), an earlier `signoff sim` run of the dip bench at ff_hot on the schematic gave 1.135 V, so the 1.15 V figure above holds for edges of 1 us, not for faster ones. When vin returns after a dip or a brown-out, both pass devices are fully on after their dropout, and the output overshoots until the loops recover: up to 1.48 V for about 2 us at ff_hot and 100 uA, 1.35 V at tt and 1 mA, in the dip bench's curves of the same whole run. No row limits it, so a core that cannot take 1.5 V for 2 us needs its own protection.
+
+At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level, and meanwhile closes the main loop and turns the keep-alive on. ready rises after the hand-over and five strobes, 45.5 us after the start of the ramp, and 51.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from the same whole run, on the extracted top cell.
 
 On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 4.3 mV of 1.2 V over the four corners and 8 seeds a corner (4.25 mV worst at ff_hot sample 5, 1.87 mV at tt), and at ss_cold the amplifier's tail and cascodes keep 119 and 103 mV above saturation at 1.45 V (the same whole run, extracted top cell).
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-25 (21:21 UTC), in a run of .ci/run on a clean clone, unless a row names another run. Every bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), and the brown-out rows simulate the detector's own extraction, so the view of a transistor figure is "extracted top" or "extracted detector". The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
+Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-26 (00:13 UTC), in a run of .ci/run on a clean clone, unless a row names another run. Every bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), and the brown-out and keep-alive rows that hold one block alone simulate that block's own extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
 
 | parameter | conditions | figure | limit | where | view |
 |---|---|---|---|---|---|
-| output error after calibration | 1 mA, every corner, 8 seeds a corner | 4.08 mV worst, 0.056 to 1.58 mV at tt | at most 8 mV | ff_hot sample 8 | extracted top, whole circuit with logic |
-| output error after calibration | 1 mA, every corner without mismatch | 2.97 mV worst, 0.92 mV at tt | at most 8 mV | ff_hot | extracted top, whole circuit |
-| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.10 mV worst, 1.13 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted top, whole circuit, missed |
-| output within 1 % of final after en | every corner, 8 seeds a corner | 23.5 us | at most 40 us | every run | extracted top, whole circuit |
-| quiescent current after calibration | no load, tt | 116.4 uA | at most 120 uA | tt | extracted top, whole circuit |
-| quiescent current with the logic | no load, tt | 117.8 uA | at most 120 uA | tt | extracted top plus the routed logic's power report |
-| phase margin | 0, 0.1, 1 and 10 mA, every corner | 48.8 deg worst | at least 40 deg | ss_cold, 1 mA | extracted top, loop bench |
+| output error after calibration | 1 mA, every corner, 8 seeds a corner | 3.60 mV worst, 0.01 to 1.56 mV at tt | at most 8 mV | ff_hot sample 8 | extracted top, whole circuit with logic |
+| output error after calibration | 1 mA, every corner without mismatch | 2.96 mV worst, 0.91 mV at tt | at most 8 mV | ff_hot | extracted top, whole circuit |
+| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.12 mV worst, 1.13 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted top, whole circuit, missed |
+| output within 1 % of final after en | every corner, 8 seeds a corner | 37.0 us | at most 40 us | every run | extracted top, whole circuit |
+| quiescent current after calibration | no load, tt | 116.3 uA | at most 120 uA | tt | extracted top, whole circuit |
+| quiescent current with the logic | no load, tt | 118.1 uA | at most 120 uA | tt | extracted top plus the routed logic's power report |
+| phase margin | 0, 0.1, 1 and 10 mA, every corner | 49.2 deg worst | at least 40 deg | ss_cold, 1 mA | extracted top, loop bench |
 | load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0078 % | at most 1 % | ss_cold | extracted top |
-| load step undershoot | 0.1 to 10 mA, 1 us edges | 176 mV worst, 136 mV at tt | at most 250 mV | ff_hot | extracted top |
-| load step overshoot | 10 to 0.1 mA, 1 us edges | 227 mV worst, 179 mV at tt | at most 250 mV | ff_hot | extracted top |
-| model against transistors | signed error after calibration, 4 seeds a corner | 0.210 mV worst | at most 2 mV | ff_hot sample 3 | model against the extracted top |
+| load step undershoot | 0.1 to 10 mA, 1 us edges | 180 mV worst, 139 mV at tt | at most 250 mV | ff_hot | extracted top |
+| load step overshoot | 10 to 0.1 mA, 1 us edges | 228 mV worst, 180 mV at tt | at most 250 mV | ff_hot | extracted top |
+| model against transistors | signed error after calibration, 4 seeds a corner | 0.211 mV worst | at most 2 mV | ff_hot sample 3 | model against the extracted top |
 | output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.4 uV worst, 67.6 uV at tt | at most 60 uV (stretch) | ss_hot | extracted top, missed |
 | supply rejection at 1 kHz | 1 mA | 51.0 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted top |
-| inrush when the loop closes | 1 mA | 1.27 mA worst, 1.17 mA at tt | none (stretch) | ss_cold | extracted top, whole circuit |
-| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 2.06 mV | at most 8 mV | ss_cold sample 8 | extracted top |
-| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.15 mV | at most 8 mV | ss_hot sample 6 | extracted top |
-| brown-out release level | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.467 to 1.480 V | 1.45 to 1.49 V (own row) | ss_hot sample 5 highest | extracted detector |
-| brown-out trip level | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.417 V lowest | at least 1.35 V (own row) | ss_hot sample 4 | extracted detector |
-| brown-out hysteresis | same ramps | 49.8 mV least | at least 20 mV (own row) | tt sample 4 | extracted detector |
-| brown-out delay | vin falling at 1 V/us | 0.48 us worst | at most 2 us (own row) | ss_hot | extracted detector |
-| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 24.4 us worst, 23.8 us at tt, output error 2.97 mV worst | at most 40 us, 8 mV (own rows) | ss_cold and ss_hot | extracted top, whole circuit |
+| inrush when the loop closes | 1 mA | 1.40 mA worst, 1.34 mA at tt | none (stretch) | ff_hot | extracted top, whole circuit |
+| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 2.45 mV | at most 8 mV | ss_cold sample 4 | extracted top |
+| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.50 mV | at most 8 mV | ss_hot sample 1 | extracted top |
+| brown-out release level | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.472 to 1.480 V | 1.45 to 1.49 V (own row) | ss_hot sample 5 highest | extracted detector |
+| brown-out trip level | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.422 V lowest | at least 1.35 V (own row) | ss_hot sample 8 | extracted detector |
+| brown-out hysteresis | same ramps | 50.0 mV least | at least 20 mV (own row) | tt sample 8 | extracted detector |
+| brown-out delay | vin falling at 1 V/us, port loaded with 1 pF | 0.49 us worst | at most 2 us (own row) | ss_hot | extracted detector |
+| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 37.4 us worst, 36.8 us at tt, output error 2.97 mV worst | at most 40 us, 8 mV (own rows) | ss_cold | extracted top, whole circuit |
 | power-up with en tied high | vin ramped in 10 us, vref and ibias with vin or after it, every corner | no ready before five strobes, output error 2.97 mV worst | none before the search, 8 mV (own rows) | ff_hot | extracted top, whole circuit |
-| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 4.25 mV worst, 1.87 mV at tt | at most 8 mV (own row) | ff_hot sample 5 | extracted top, whole circuit |
-| line step | 1.5 to 1.95 V and back with 1 us edges, 1 mA | 34.4 mV worst, 25.2 mV at tt, flag never raised | flag never raised (own row), deviation none (stretch) | ff_hot | extracted top |
+| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 4.12 mV worst, 2.27 mV at tt | at most 8 mV (own row) | ff_hot sample 3 | extracted top, whole circuit |
+| line step | 1.5 to 1.95 V and back with 1 us edges, 1 mA | 34.4 mV worst, 25.3 mV at tt, flag never raised | flag never raised (own row), deviation none (stretch) | ff_hot | extracted top |
+| keep-alive level | 0, 10 and 100 uA, every corner, 8 seeds a corner | 1.215 to 1.234 V | 1.21 to 1.25 V (own row) | ss_cold sample 8 lowest | extracted keep-alive |
+| keep-alive phase margin | 0, 10, 100 and 150 uA, every corner | 63.7 deg worst | at least 45 deg (own row) | ss_hot, no load | extracted keep-alive |
+| keep-alive load step | 0 to 100 uA and back, 10 us edges | 22.7 mV worst, 13.5 mV at tt | at most 60 mV (own row) | ss_hot | extracted keep-alive |
+| output through calibration | 100 uA, from 8 us after en, every corner | 1.171 to 1.247 V | 1.15 to 1.25 V (own rows) | ss_hot lowest, ff_hot highest | extracted top, whole circuit |
+| output after a dip | vin to 1.2 V for 5 us, 100 uA, from 2 us after vin's return | 1.171 V least | at least 1.15 V (own row) | ss_hot | extracted top, whole circuit |
+| output through a brown-out | vin to 1.35 V with 1 us edges for 10 us, 100 uA, and the search after it | 1.155 V least, 1.173 V at tt, search and ready every time | at least 1.15 V (own rows) | ff_hot | extracted top, whole circuit |
+| keep-alive current once ready | no load, tt | 0.027 uA | at most 0.2 uA (own row) | tt | extracted top, whole circuit |
 
 The noise figure of a clocked circuit is an estimate: ngspice has no periodic noise analysis, so it comes from .noise of the core with the comparator's clock stopped, as it is after calibration. The README's results table lists every row of the sign-off, the project's own rows too.
 
@@ -138,7 +169,8 @@ The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from 
 
 | curve | plot |
 |---|---|
-| calibration and start-up at tt | ![calibration](datasheet/calibrate_tt.png) |
+| calibration and start-up at tt, 1 mA | ![calibration](datasheet/calibrate_tt.png) |
+| supply dip to 1.2 V for 5 us at tt, 100 uA, with the keep-alive | ![dip](datasheet/dip_tt.png) |
 | load step 0.1 to 10 mA and back at tt | ![load step tt](datasheet/loadstep_tt.png) |
 | load step at ff_hot, the worst undershoot | ![load step ff_hot](datasheet/loadstep_ff_hot.png) |
 | loop gain and phase at 0, 0.1, 1 and 10 mA, tt | ![loop tt](datasheet/loop_tt.png) |
@@ -148,7 +180,7 @@ The curves are drawn by `make datasheet-plots` (scripts/plot_datasheet.py) from 
 
 ## Layout
 
-The analog core is drawn as one cell, ldo_core, of 285.8 x 203.4 um (0.058 mm2), with every block of the regulator inside it. The calibration logic is routed apart on sky130_fd_sc_hd (doc/logic.md). ldo_core places the ten leaves in two rows, the amplifier, trim DAC, switches, comparator, bleeder and pass device below a wiring channel and the divider, brown-out detector, mid-supply reference and Rz-Cz network above it, and joins them by met4 tracks in the channel. Its ports are labelled where they sit on the leaves: vin and vout on the pass device's 5 um met2 rails, which carry the load current, vss on the met3 rail under the lower row, vref, ibias and gate on their met4 tracks, and the logic's nets on the switches', comparator's, trim DAC's and detector's met2 and met1 pins. drive and gate are separate ports, and you must join them outside the core, as talon_ldo does.
+The analog core is drawn as one cell, ldo_core, of 364.3 x 204.6 um (0.075 mm2), with every block of the regulator inside it, the keep-alive regulator included. The calibration logic is routed apart on sky130_fd_sc_hd (doc/logic.md). ldo_core places the eleven leaves in two rows, the amplifier, trim DAC, switches, comparator, bleeder and pass device below a wiring channel and the divider, keep-alive, brown-out detector, mid-supply reference and Rz-Cz network above it, and joins them by met4 tracks in the channel. Its ports are labelled where they sit on the leaves: vin and vout on the pass device's 5 um met2 rails, which carry the load current, vss on the met3 rail under the lower row, vref, ibias and gate on their met4 tracks, and the logic's nets on the switches', comparator's, trim DAC's, detector's, bleeder's and keep-alive's met2 and met1 pins. The keep-alive's supply is the separate port vin_keep on its own pin, which you must tie to vin. drive and gate are separate ports, and you must join them outside the core, as talon_ldo does.
 
 ![ldo_core](layout/ldo_core.png)
 
@@ -162,6 +194,6 @@ The leaves are shown below, one picture a cell, as layout/render.py draws them f
 |---|---|---|---|
 | ![divider](layout/divider.png) | ![brown_out](layout/brown_out.png) | ![mid_ref](layout/mid_ref.png) | ![cal_switches](layout/cal_switches.png) |
 
-| comparator | bleeder |
-|---|---|
-| ![comparator](layout/comparator.png) | ![bleeder](layout/bleeder.png) |
+| comparator | bleeder | keep_alive |
+|---|---|---|
+| ![comparator](layout/comparator.png) | ![bleeder](layout/bleeder.png) | ![keep_alive](layout/keep_alive.png) |
