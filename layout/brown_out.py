@@ -1,8 +1,11 @@
 # talon-rail brown-out detector
 
+from functools import partial
+
+import devices
 from devices import (
     CUT, DIFF_AROUND_CUT, IMPLANT_AROUND_DIFF, NWELL_AROUND_DIFF, RES_HEAD, box, cap_mim_m3_1, gate_bar,
-    inverter, mos_row, port, res_high_po, snap, tap_column, tap_strip, via1, via2, via3,
+    inverter, mos_row, port, rect, res_high_po, snap, tap_column, tap_strip, via1, via2, via3, via_stack12,
 )
 
 
@@ -51,18 +54,10 @@ def draw(layout):
     def x(offset):
         return snap(x0 + offset)
 
-    def metal(name, left, bottom, right, top_edge):
-        box(top, name, min(left, right), min(bottom, top_edge), max(left, right), max(bottom, top_edge))
-
-    def vertical(name, at, bottom, top_edge, width=0.3):
-        metal(name, at - width / 2, bottom, at + width / 2, top_edge)
-
-    def horizontal(name, at, left, right, width=0.3):
-        metal(name, left, at - width / 2, right, at + width / 2)
-
-    def stack(at, y):
-        via1(top, at, y)
-        via2(top, at, y)
+    metal = partial(rect, top)
+    vertical = partial(devices.vertical, top)
+    horizontal = partial(devices.horizontal, top)
+    stack = partial(via_stack12, top)
 
     # tap the substrate below the array and the devices, and above the array
     tap_low = -1.5 - DIFF_AROUND_CUT - CUT

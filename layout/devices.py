@@ -54,6 +54,19 @@ def box(cell, name, left, bottom, right, top):
     cell.shapes(layer(layout, name)).insert(db.DBox(left, bottom, right, top))
 
 
+def rect(cell, name, x1, y1, x2, y2):
+    """A box between two corners given in any order."""
+    box(cell, name, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def vertical(cell, name, x, bottom, top, width=0.3):
+    rect(cell, name, x - width / 2, bottom, x + width / 2, top)
+
+
+def horizontal(cell, name, y, left, right, width=0.3):
+    rect(cell, name, left, y - width / 2, right, y + width / 2)
+
+
 def label(cell, name, text, x, y):
     layout = cell.layout()
     cell.shapes(layer(layout, name + "_label")).insert(db.DText(text, x, y))
@@ -240,6 +253,12 @@ def via2(cell, x, y):
     box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     box(cell, "met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
     box(cell, "met3", x - 0.165, y - 0.185, x + 0.165, y + 0.185)
+
+
+def via_stack12(cell, x, y):
+    """via1 and via2 at one point, met1 to met3."""
+    via1(cell, x, y)
+    via2(cell, x, y)
 
 
 def via3(cell, x, y):

@@ -1,7 +1,11 @@
 # talon-rail keep-alive regulator
 
+from functools import partial
+
+import devices
 from devices import (
-    CUT, box, cap_mim_m3_1, gate_bar, label, mos_row, port, res_high_po, snap, tap_strip, via1, via2, via3,
+    CUT, box, cap_mim_m3_1, gate_bar, label, mos_row, port, rect, res_high_po, snap, tap_strip, via1, via2, via3,
+    via_stack12,
 )
 
 
@@ -39,18 +43,10 @@ RISER_PITCH = 0.6
 def draw(layout):
     top = layout.create_cell("keep_alive")
 
-    def metal(name, left, bottom, right, top_edge):
-        box(top, name, min(left, right), min(bottom, top_edge), max(left, right), max(bottom, top_edge))
-
-    def vertical(name, at, bottom, top_edge, width=0.3):
-        metal(name, at - width / 2, bottom, at + width / 2, top_edge)
-
-    def horizontal(name, at, left, right, width=0.3):
-        metal(name, left, at - width / 2, right, at + width / 2)
-
-    def stack(x, y):
-        via1(top, x, y)
-        via2(top, x, y)
+    metal = partial(rect, top)
+    vertical = partial(devices.vertical, top)
+    horizontal = partial(devices.horizontal, top)
+    stack = partial(via_stack12, top)
 
     def bar_via(bar, x):
         """Drop a via1 onto a gate bar at x and return its height."""
