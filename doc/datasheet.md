@@ -150,10 +150,10 @@ Two rows are missed, and analysis with seven recorded attempts shows both out of
 
 | row | figure | limit | cause |
 |---|---|---|---|
-| gate_high_margin (own row, DR5) | -138.2 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
+| gate_high_margin (own row, DR5) | -138.3 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
 | regulates_load_range (own row) | 10.1 mV at ff_hot, no load | at most 8 mV | The same case. ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
 
-At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch, in `signoff sim` runs of 2026-12-25 before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted. They were not run again on the drawn top, whose no-load figure in the whole run is 10.10 mV against 10.9 mV then:
+At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch, in `signoff sim` runs of 2026-12-25 before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted. They were not run again on the drawn top, whose no-load figure in the whole run is 10.12 mV against 10.9 mV then. Since the keep-alive, the bleeder is off during the search and turns on later, which does not change the steady no-load figure:
 
 | load | 0 | 5 uA | 10 uA | 15 uA | 20 uA | 50 uA | 100 uA | 200 uA |
 |---|---|---|---|---|---|---|---|---|
