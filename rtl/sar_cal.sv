@@ -40,6 +40,7 @@ module sar_cal (
     logic       released;
     logic       bleeding;
     logic       handed_over;
+    logic       hand_over_done;
 
     // reset while en is low or bo is high
     assign reset_n = en && !bo;
@@ -60,6 +61,9 @@ module sar_cal (
         else          en_sync <= {en_sync[0], 1'b1};
     end
 
+    // last cycle of the hand-over after a brown-out, which opens the loop
+    assign hand_over_done = en_sync[1] && phase == SETTLE && !open_loop && count == HANDOVER_CYCLES - 1;
+
     assign trial_mask = 5'b00001 << bit_index;
     assign next_mask  = (bit_index == 3'd0) ? 5'b00000 : (trial_mask >> 1);
 
@@ -68,21 +72,20 @@ module sar_cal (
     // it, so the main loop keeps the output until the keep-alive has held it for the hand-over
     // count; a 1 uA amplifier cannot catch a load that the main pass device drops in nanoseconds.
     always_ff @(posedge clk or negedge en or posedge bo) begin
-        if (!en)                                                 open_loop <= 1'b1;
-        else if (bo)                                             open_loop <= 1'b0;
-        else if (en_sync[1] && phase == CLOSE)                   open_loop <= 1'b0;
-        else if (en_sync[1] && phase == SETTLE && !open_loop
-                 && count == HANDOVER_CYCLES - 1)                open_loop <= 1'b1;
+        if (!en)                               open_loop <= 1'b1;
+        else if (bo)                           open_loop <= 1'b0;
+        else if (en_sync[1] && phase == CLOSE) open_loop <= 1'b0;
+        else if (hand_over_done)               open_loop <= 1'b1;
     end
 
     // hand over, search and close
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase     <= SETTLE;
-            count     <= 6'd0;
-            bit_index <= 3'd4;
-            trim      <= 5'b10000;
-            released  <= 1'b0;
+            phase       <= SETTLE;
+            count       <= 6'd0;
+            bit_index   <= 3'd4;
+            trim        <= 5'b10000;
+            released    <= 1'b0;
             bleeding    <= 1'b0;
             handed_over <= 1'b0;
             cmp_clk     <= 1'b0;
@@ -95,7 +98,7 @@ module sar_cal (
                 // waits for the output to settle. After a hand-over it has settled already.
                 SETTLE: begin
                     if (!open_loop) begin
-                        if (count == HANDOVER_CYCLES - 1) begin
+                        if (hand_over_done) begin
                             count       <= 6'd0;
                             handed_over <= 1'b1;
                         end else begin

@@ -252,11 +252,15 @@ def sampled(plot, time):
     plot.note = f", sampled every {(time[-1] - time[0]) / (len(time) - 1) * 1e9:.3g} ns"
 
 
-def draw_calibrate(plot, output):
+def waveform(plot):
+    """The one run's curves, their time in us and a figure of two panels, for a waveform plot."""
     curves = plot.sources[0].curves
-    time_us = curves["time"] * 1e6
     sampled(plot, curves["time"])
-    figure, (voltages, current) = figure_with(2)
+    return curves, curves["time"] * 1e6, figure_with(2)
+
+
+def draw_calibrate(plot, output):
+    curves, time_us, (figure, (voltages, current)) = waveform(plot)
     voltages.plot(time_us, curves["vout"], label="vout")
     voltages.plot(time_us, curves["ready"], label="ready")
     voltages.plot(time_us, curves["cal"], label="cal (internal)")
@@ -268,10 +272,7 @@ def draw_calibrate(plot, output):
 
 
 def draw_dip(plot, output):
-    curves = plot.sources[0].curves
-    time_us = curves["time"] * 1e6
-    sampled(plot, curves["time"])
-    figure, (supplies, logic) = figure_with(2)
+    curves, time_us, (figure, (supplies, logic)) = waveform(plot)
     supplies.plot(time_us, curves["vin"], label="vin")
     supplies.plot(time_us, curves["vout"], label="vout")
     supplies.set_ylabel("V", fontsize=8)
@@ -284,10 +285,7 @@ def draw_dip(plot, output):
 
 
 def draw_loadstep(plot, output):
-    curves = plot.sources[0].curves
-    time_us = curves["time"] * 1e6
-    sampled(plot, curves["time"])
-    figure, (voltage, current) = figure_with(2)
+    curves, time_us, (figure, (voltage, current)) = waveform(plot)
     voltage.plot(time_us, curves["vout"], label="vout")
     voltage.set_ylabel("V", fontsize=8)
     current.plot(time_us, curves["load_current"] * 1e3, color="tab:green", label="load current")
