@@ -185,7 +185,7 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR26
      - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
      - moderate
-     - The calibrate run keeps its 20 ns step ceiling and stopped at 33 us (DR9, 45 us since the keep-alive), which held a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder. With the keep-alive, whose search waits for the output and whose release runs to 45 us, and a dozen more whole-circuit runs, the clean-clone runs of .ci/run of 2026-12-26 used 79.5, 89.3 and 101.6 minutes of user CPU time on the same circuit (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
+     - The calibrate run keeps its 20 ns step ceiling and stopped at 33 us (DR9, 45 us since the keep-alive), which held a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder. With the keep-alive, whose search waits for the output and whose release runs to 45 us, and a dozen more whole-circuit runs, the clean-clone runs of .ci/run of 2026-12-26 used 79.5, 89.3, 101.6 and 93.5 minutes of user CPU time on the same analog circuit (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
      - own row ``bo_hysteresis`` at every corner with 8 seeds, which the planted fault ``bo_hysteresis_open`` fails (2.1 mV with the switch's gate on vss, at tt in a ``signoff sim`` run on a patched copy); the user CPU time of ``time make test``, given in the README
 
 Review of the keep-alive regulator

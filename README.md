@@ -43,8 +43,8 @@ Every figure below is from `signoff` with the kit's models. Every block is drawn
 | Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.363 | ss_hot | missed (stretch) | ldo_core, the drawn top |
 | Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.64 | 50.953 | ff_hot | met (stretch) | ldo_core, the drawn top |
 | Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 245.3 | 245.29 | tt | met | none (logic) |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.202 | 0.202 | tt | met | none (logic) |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 243.2 | 243.23 | tt | met | none (logic) |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.09 | 0.09 | tt | met | none (logic) |
 | Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
 | Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.134, 0.735 | 10.119 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
 | The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 1 | tt sample 1 | met | ldo_core |
@@ -82,7 +82,7 @@ Every figure below is from `signoff` with the kit's models. Every block is drawn
 | Brown-out flag at half of vin after vin crosses the trip level, falling from 1.8 to 1.2 V at 1 V/us | at most 2 us | 0.4132 | 0.494 | ss_hot | met | brown_out |
 | Least bo/vin on power-up ramps from 0.8 V, up to the release level with ibias and vref, and up to 1.8 V without either | at least 0.9 | 0.9977 | 0.99628 | ss_hot | met | brown_out |
 | Brown-out detector's current from vin at 1.8 V, within the quiescent current budget | at most 1 uA | 0.8444 | 0.84439 | tt | met (stretch) | brown_out |
-| Calibration logic's supply current at 1.8 V, clock running, idle after calibration, from the routed netlist's power report | none (uA) | 1.745 | 1.745 | tt | measured (stretch) | none (logic) |
+| Calibration logic's supply current at 1.8 V, clock running, idle after calibration, from the routed netlist's power report | none (uA) | 1.732 | 1.732 | tt | measured (stretch) | none (logic) |
 | Keep-alive's output at 0, 10 and 100 uA with the divider, above the main loop's 1.208 V at every seed (DR28) | at least 1.21, at most 1.25 V | 1.22 to 1.228 (24 samples) | 1.2149 | ss_cold iload=0.0001 sample 8 | met | divider, keep_alive |
 | Keep-alive loop phase margin at 0, 10, 100 and 150 uA with the divider and 100 pF | at least 45 deg | 67.27, 81.07, 109.2, 112.9 | 63.732 | ss_hot iload=0.0 | met | divider, keep_alive |
 | Keep-alive's output for a load step from 0 to 100 uA and back with 10 us edges, against its level before the step (DR32) | at most 60 mV | 13.54 | 22.703 | ss_hot | met | divider, keep_alive |
@@ -133,7 +133,7 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run`, which runs `make test`, took 13.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (00:13 UTC), with 79.5 minutes of user CPU time, and 15.5 and 17.6 minutes with 89.3 and 101.6 minutes of user CPU time when run again on clean clones at 00:33 and 00:52 UTC after changes that leave the circuit and its figures unchanged, all within the project's budget of 110 minutes. The spread between these runs of the same circuit comes from the host, which ran nothing else during them. The costliest benches were calibrate (48 runs, about 18 minutes), the model bench (17, about 17), supply_drift (32, about 14), dip (12, about 10) and dac_range (32, about 5), read from the run folders' file times in the second run. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 439 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
+`.ci/run`, which runs `make test`, took 13.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (00:13 UTC), with 79.5 minutes of user CPU time, and 15.5, 17.6 and 15.7 minutes with 89.3, 101.6 and 93.5 minutes of user CPU time when run again on clean clones at 00:33, 00:52 and 01:36 UTC after changes that leave the analog circuit and its figures unchanged (the last one resynthesised the logic, whose routed figures in the table are from that run), all within the project's budget of 110 minutes. The spread between these runs of the same circuit comes from the host, which ran nothing else during them. The costliest benches were calibrate (48 runs, about 18 minutes), the model bench (17, about 17), supply_drift (32, about 14), dip (12, about 10) and dac_range (32, about 5), read from the run folders' file times in the second run. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 439 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
 
 Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, dip, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 

@@ -132,6 +132,6 @@ The counts are from one run of `sh tb/sar_bench.sh` on a patched copy of the RTL
 | routed_reset_failures | 0 |
 | logic_iq_ua | 1.732 |
 
-The figures are from the `make sar-flow` run of 2026-12-26 (01:47 UTC) on the RTL with the keep-alive and bleeder outputs. The flow repairs hold with a margin of 0.1 ns (HOLD_SLACK_MARGIN in flow/config.mk), and the routed design keeps 0.090 ns of it. The run before those outputs were added recorded 244.308 ns, 0.095 ns, no violations and 1.397 uA.
+The figures are from the `make sar-flow` run of 2026-12-26 (01:33 UTC) on the RTL with the keep-alive and bleeder outputs. The flow repairs hold with a margin of 0.1 ns (HOLD_SLACK_MARGIN in flow/config.mk), and the routed design keeps 0.090 ns of it. The run before those outputs were added recorded 244.308 ns, 0.095 ns, no violations and 1.397 uA.
 
 logic_iq_ua is the total power of the tt_025C_1v80 corner divided by 1.8 V, with the clock running and every other net still, as in the idle state after calibration. The block holds 27 flip-flops, one of them open_loop's with set and reset (sky130_fd_sc_hd__dfbbp_1).
