@@ -18,11 +18,9 @@ rref vref_source vref 1k
 vdiff inp_source vref_source dc 0
 rinp inp_source inp 1k
 
-* calibration held high, comparator clock stopped low
+* calibration held high
 vcal cal_source 0 {vdd}
 rcal cal_source cal 1k
-vclk clk_source 0 0
-rclk clk_source cmp_clk 1k
 
 * trim code 16 to start
 vtrim4 trim4_source 0 {vdd}
@@ -36,20 +34,17 @@ rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source 0 0
 rtrim0 trim0_source trim0 1k
 
-* amplifier, DAC and everything on ea_out during calibration
+* amplifier, DAC and the isolation switch on ea_out during calibration
 * The blocks are placed one by one, not as ldo_core, because this bench solves operating
 * points only, where the capacitance-only extraction of the top's wiring changes nothing, and
-* the whole core's operating points cost twice the CPU (doc/notes/dac-range-leaves.md).
+* the whole core's operating points cost twice the CPU (doc/notes/dac-range-leaves.md). The
+* pass device, Rz-Cz, mid_ref and the comparator draw no current from ea_out or the folding
+* nodes, so they are left out: each operating point then solves 186 devices instead of 292.
 xea vin 0 inp vref ea_out ibias fold_a fold_b dac_bias vout ea
 xdac vin 0 dac_bias fold_a fold_b trim4 trim3 trim2 trim1 trim0 trim_dac
 xswitches vin 0 cal mux_out fb_in vref ea_out gate cal_switches
-xpass vin gate vout pass_device
-xrzcz gate vin rzcz
-xmid vin 0 cal mid mid_ref
-xcomparator vin 0 ea_out mid cmp_clk cmp comparator
 
 * output side, off while the gate is pulled up
-.include $ROOT/benches/load_100p.inc
 rload vout 0 1.2k
 rfb vout fb_in 20k
 
@@ -150,11 +145,17 @@ let offset_mv = 1000 * $offsets[1]
 let range_mv = 1000 * ($offsets[2] - $offsets[3])
 let lsb_mv = range_mv / 31
 let offset_share = abs(offset_mv) / (range_mv / 2)
+* The signed share keeps the offset's sign, so its sigma over the samples is the offset's
+* own. Four thirds of it, taken as mean +- 3 sigma, bounds 4/3 of the mean +- 4 sigma.
+let offset_share_signed = offset_mv / (range_mv / 2)
+let offset_share_scaled = 4 / 3 * offset_share_signed
 if $bracketed eq 1
   echo "offset_mv = $&offset_mv"
   echo "lsb_mv = $&lsb_mv"
   echo "range_mv = $&range_mv"
   echo "offset_share = $&offset_share"
+  echo "offset_share_signed = $&offset_share_signed"
+  echo "offset_share_scaled = $&offset_share_scaled"
 else
   echo "error: a crossing lies outside the +-60 mV search, or its search did not converge"
 end
