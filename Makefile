@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 space := $(subst ,, )
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup gds pictures calibrate test check results datasheet-plots model-stats crossings pending clean
+.PHONY: all setup gds pictures calibrate test check results datasheet-plots model-stats crossings dac-crossings pending clean
 
 all: cosim gds
 
@@ -55,6 +55,11 @@ CROSSING_BENCHES := calibrate loop loadstep swing cz_ratio ea_bias dac_range mux
 crossings: setup all
 	signoff sim corners/crossings.toml -D worker=_crossings $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 4 -j $(JOBS) --out build/crossings | tee build/crossings.log
 	/usr/bin/python3 scripts/crossings_table.py build/crossings > build/crossings.md
+
+# Trim range at every crossing of process, supply end and temperature end, outside CI: 24 samples each
+DAC_CROSSINGS := $(CROSSINGS),tt_cold_1v5,tt_cold_1v95,tt_hot_1v5,tt_hot_1v95,ss_hot_1v95,ff_cold_1v5,ff_cold_1v95
+dac-crossings: setup all
+	signoff sim corners/crossings.toml -D worker=_dac_crossings dac_range --corner $(DAC_CROSSINGS) -j $(JOBS) --out build/dac_crossings | tee build/dac_crossings.log
 
 pending:
 	@cat signoff/pending

@@ -8,9 +8,9 @@ ibias_in vin ibias dc 2u
 vinn inn 0 0.9
 vvout vout 0 1.2
 
-* trim DAC at mid code, 31 units of 40 nA shared about equally between the folding nodes
-isink_a fold_a 0 dc 0.62u
-isink_b fold_b 0 dc 0.62u
+* trim DAC at mid code, 31 units of 81 nA shared about equally between the folding nodes
+isink_a fold_a 0 dc 1.25u
+isink_b fold_b 0 dc 1.25u
 
 * largest no-load gate capacitance of the pass device
 cgate out 0 2p

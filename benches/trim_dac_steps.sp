@@ -7,8 +7,8 @@ vsupply vin 0 {vdd}
 vfold_a fold_a 0 {vdd-0.15}
 vfold_b fold_b 0 {vdd-0.15}
 
-* bias diode of eight units, fed from the rail with ea's dac_bias current at tt (0.32 uA)
-ifeed vin dac_bias dc 0.32u
+* bias diode of eight units, fed from the rail with ea's dac_bias current at tt (0.645 uA)
+ifeed vin dac_bias dc 0.645u
 xdiode1 dac_bias dac_bias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdiode2 dac_bias dac_bias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdiode3 dac_bias dac_bias 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

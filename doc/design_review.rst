@@ -52,6 +52,11 @@ The plan was read against the specification by readers who had no part in it. Ea
      - moderate
      - The tail and the folding sources move together, the DAC's unit current is a fixed fraction of the tail, and gm_ea is set apart from the tail current.
      - ``ea_bias`` bench printing the peak output current into the real gate load; own rows ``dac_range`` and ``dac_range_sigma``
+   * - DR33
+     - The sigma row took \|offset\|, which reads 0.6 of the true sigma; the DAC covered 2.4 sigma.
+     - serious
+     - Two 1/2 um feed fingers double the LSB.
+     - own rows ``dac_range_sigma`` and ``dac_range_four_sigma``, 24 samples
    * - DR9
      - The CPU budget of CI was short, and at 90 s a whole-circuit run CI would take 60 to 85 minutes on 2 cores.
      - moderate

@@ -216,6 +216,8 @@ def draw(layout):
     diode_cp = mos_row(top, "pfet", 13.66, cascode_row, 5.71, 0.5, 1, bars=("bottom",))
     bias_pair = mos_row(top, "pfet", 15.2, cascode_row, 5.71, 1.0, 2, bars=("bottom",))
     feed_dac = mos_row(top, "pfet", 18.6, cascode_row, 1.0, 2.0, 1, bars=("bottom",))
+    # the second feed finger stands above the first, clear of the met2 line at y = 25.2
+    feed_dac_b = mos_row(top, "pfet", 18.6, cascode_row + 4.5, 1.0, 2.0, 1, bars=("bottom",))
     box(top, "psdm", -1.125, cascode_row - 0.125, feed_dac["diff"][2] + 0.125, cascode_row + 10.125)
     vcp_bar = cas_a["bars"]["bottom"]
     box(top, "met1", vcp_bar[0], vcp_bar[1], column(diode_cp, 1) + 0.13, vcp_bar[3])
@@ -223,6 +225,8 @@ def draw(layout):
     vbp_bar = bias_pair["bars"]["bottom"]
     box(top, "met1", column(bias_pair, 0) - 0.13, vbp_bar[1], feed_dac["bars"]["bottom"][2], vbp_bar[3])
     tie_column(bias_pair, 0, vbp_bar[1], bias_pair["column_metal"][1])
+    feed_gate = (feed_dac["gates"][0] + 1.0)
+    box(top, "met1", feed_gate - 0.15, feed_dac["bars"]["bottom"][1], feed_gate + 0.15, feed_dac_b["bars"]["bottom"][3])
 
     # connect the cascodes to the mirror, out and folding buses
     fold_band = cascode_row + 7.2
@@ -257,7 +261,7 @@ def draw(layout):
     bus(fold_a_bus, src["diff"][0], src["diff"][2], 1.6)
     bus(fold_b_bus, src["diff"][0], src["diff"][2], 1.6)
     bus(vin_bus, src["diff"][0], src["diff"][2], 4.2)
-    box(top, "nwell", -1.18, cascode_row - 0.18, feed_dac["diff"][2] + 0.18, source_row + 10.18)
+    box(top, "nwell", -1.18, cascode_row - 0.18, feed_dac["diff"][2] + 0.18, src["diff"][3] + 0.18)
     src_bar = src["bars"]["top"]
     vbp_x = column(sink_bp, 1)
     box(top, "met1", vbp_x - 0.2, src_bar[1], src_bar[0], src_bar[3])
@@ -286,9 +290,11 @@ def draw(layout):
     dac_trunk = column(feed_dac, 1)
     dac_top = (feed_dac["column_metal"][0] + feed_dac["column_metal"][1]) / 2
     dac_y = (dac_bar[1] + dac_bar[3]) / 2
+    dac_top_b = (feed_dac_b["column_metal"][0] + feed_dac_b["column_metal"][1]) / 2
     stack(dac_trunk, dac_top)
+    stack(dac_trunk, dac_top_b)
     stack(dac_trunk, dac_y)
-    vertical(dac_trunk, dac_y - 0.2, dac_top + 0.2)
+    vertical(dac_trunk, dac_y - 0.2, dac_top_b + 0.2)
 
     # run the mirror and out trunks
     vertical(mirror_trunk, load_gate - 0.2, mirror_bus + 0.2)

@@ -53,8 +53,8 @@ def table(runs, failed, folder):
         "# Model statistics over many seeds",
         "",
         f"Written by scripts/model_stats.py from the runs in {folder}, made by `make model-stats`. "
-        "Every figure comes from the model on block runs of the extracted core (ea, trim_dac, pass_device "
-        "and rzcz from layout, the rest schematic), at 1 mA, without the whole circuit's calibration.",
+        "Every figure comes from the model on block runs of the drawn top cell ldo_core, simulated from its "
+        "extraction, at 1 mA, without the whole circuit's calibration.",
         "",
         "| corner | seeds | failed runs | before trim, mean / sigma / worst (mV) | after trim, mean / sigma / worst (mV) | decisions in band | codes at an end |",
         "|---|---|---|---|---|---|---|",

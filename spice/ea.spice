@@ -52,9 +52,13 @@ xdiode_cn vcn vcn cn_bottom vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.5 ad=0.3 as=0
 xrcn cn_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=74
 
 * trim unit bias, 8 units in the diode carry 8 Iu
-* The feed is 1 um wide so that the LSB (2 Iu / gm_ea) is near 0.8 mV at ss_hot, where 32
-* mismatch samples put the untrimmed offset's sigma at 3.7 mV, and four sigma fits in the range.
-xfeed_dac dac_bias vbp vin vin sky130_fd_pr__pfet_01v8 w=1.0 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two feed fingers of 1/2 um set the LSB (2 Iu / gm_ea) near 1.5 mV at ea's input, so the
+* untrimmed offset's mean and four sigma (sigma up to 4.8 mV) fit within the 15 LSB of room on
+* the tighter side at every corner. Narrow fingers, because a 1 um pfet's current falls with
+* temperature as gm_ea does, so the LSB moves by 4 % at most from -20 to 85 C; one 5 um
+* finger's current rose with temperature and moved it by a quarter.
+xfeed_dac_a dac_bias vbp vin vin sky130_fd_pr__pfet_01v8 w=1.0 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeed_dac_b dac_bias vbp vin vin sky130_fd_pr__pfet_01v8 w=1.0 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_u1 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_u2 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac_u3 dac_bias dac_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

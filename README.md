@@ -25,7 +25,7 @@ A folded-cascode error amplifier (ea) drives a PMOS pass device. A series Rz-Cz 
 
 ## Results
 
-Every figure below is from `signoff` with the kit's models. Every block is drawn, and each bench simulates what its last column says: a bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), with the real wiring of the gate, drive, ea_out, fold_b and vout nets, and a bench that holds one leaf alone simulates that leaf's extraction. The DAC range bench places the leaves one by one instead of the top, because it solves operating points only, where the top's capacitance changes nothing (doc/notes/dac-range-leaves.md). The whole-circuit rows run talon_ldo with sar_cal in Icarus through ngspice's d_cosim. "At tt" is the typical corner (tt, 1.8 V, 27 C); "Worst" is over the corners tt, ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch samples where a row has them.
+Every figure below is from `signoff` with the kit's models. Every block is drawn, and each bench simulates what its last column says: a bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), with the real wiring of the gate, drive, ea_out, fold_b and vout nets, and a bench that holds one leaf alone simulates that leaf's extraction. The DAC range bench places ea, trim_dac and cal_switches one by one instead of the top, because it solves operating points only, where the top's capacitance and the leaves that draw no current from ea's output and folding nodes change nothing (doc/notes/dac-range-leaves.md). The whole-circuit rows run talon_ldo with sar_cal in Icarus through ngspice's d_cosim. "At tt" is the typical corner (tt, 1.8 V, 27 C); "Worst" is over the corners tt, ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch samples where a row has them.
 
 <!-- results table, typed out by make results -->
 | Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |
@@ -135,7 +135,7 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 
 `.ci/run`, which runs `make test`, took 13.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (00:13 UTC), with 79.5 minutes of user CPU time, and 15.5, 17.6 and 15.7 minutes with 89.3, 101.6 and 93.5 minutes of user CPU time when run again on clean clones at 00:33, 00:52 and 01:36 UTC after changes that leave the analog circuit and its figures unchanged (the last one resynthesised the logic, whose routed figures in the table are from that run), all within the project's budget of 110 minutes. The spread between these runs of the same circuit comes from the host, which ran nothing else during them. The costliest benches were calibrate (48 runs, about 18 minutes), the model bench (17, about 17), supply_drift (32, about 14), dip (12, about 10) and dac_range (32, about 5), read from the run folders' file times in the second run. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 439 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
 
-Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, dip, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
+Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make dac-crossings` runs the DAC range bench with 24 samples at thirteen crossings of process, supply end and temperature end (outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, dip, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 
 `signoff` judges what the project builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, and `make test` passes on it.
 

@@ -42,6 +42,32 @@ The run of 2026-12-25 (`make crossings`, `signoff sim` on 4 cores, 59 minutes) s
 | gate_high_margin | at least 50 mV | 339.1 | **-45.01** | 434.9 | 374.9 | **-97.88** | **-200.7** |
 | vout_at_ready | at most 12 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 
+## Trim range at every supply and temperature end
+
+The table above holds dac_range figures of an earlier, smaller trim range. `make dac-crossings` runs the DAC range bench alone, 24 mismatch samples each, at the six crossings above and at seven more that pair tt, ss and ff with both supply ends and both temperature ends (tt_cold_1v5, tt_cold_1v95, tt_hot_1v5, tt_hot_1v95, ss_hot_1v95, ff_cold_1v5 and ff_cold_1v95; resistors and capacitors follow the transistors). The figures below are from `signoff sim corners/crossings.toml dac_range` on 2026-12-26 at those thirteen crossings and at the four corners of CI, with ea and trim_dac extracted (37.8 minutes of CPU). The share is the offset at code 16 over half the range between the crossings at codes 0 and 31, and the rows hold its sigma to 0.25 and 4/3 of its mean plus or minus four sigma within 0.967, the 15 of the 15.5 LSB of a half range that the tighter side offers. The last column is the largest share of any sample.
+
+| corner or crossing | vin (V) | temperature (C) | offset mean / sigma (mV) | LSB at ea's input (mV) | share sigma | 4/3 of the mean +- 4 sigma, larger side | largest share |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 27 | -0.84 / 3.96 | 1.586 | 0.163 | 0.699 | 0.304 |
+| ss_cold | 1.5 | -20 | -0.87 / 4.16 | 1.539 | 0.176 | 0.756 | 0.318 |
+| ss_hot | 1.5 | 85 | -0.93 / 3.92 | 1.581 | 0.161 | 0.697 | 0.298 |
+| ff_hot | 1.95 | 85 | -0.96 / 3.81 | 1.637 | 0.151 | 0.658 | 0.268 |
+| ss_cold_1v95 | 1.95 | -20 | -0.89 / 4.30 | 1.670 | 0.168 | 0.718 | 0.304 |
+| ff_hot_1v5 | 1.5 | 85 | -1.06 / 3.68 | 1.534 | 0.156 | 0.686 | 0.286 |
+| ss_cold_rc_low_1v5 | 1.5 | -20 | -0.71 / 3.55 | 1.306 | 0.178 | 0.761 | 0.326 |
+| ss_cold_rc_low_1v95 | 1.95 | -20 | -0.68 / 3.67 | 1.418 | 0.169 | 0.719 | 0.315 |
+| ff_hot_rc_high_1v5 | 1.5 | 85 | -1.46 / 4.26 | 1.776 | 0.156 | 0.697 | 0.285 |
+| ff_hot_rc_high_1v95 | 1.95 | 85 | -1.61 / 4.39 | 1.894 | 0.151 | 0.677 | 0.283 |
+| tt_cold_1v5 | 1.5 | -20 | -0.88 / 4.03 | 1.505 | 0.174 | 0.751 | 0.318 |
+| tt_cold_1v95 | 1.95 | -20 | -0.88 / 4.16 | 1.631 | 0.166 | 0.713 | 0.306 |
+| tt_hot_1v5 | 1.5 | 85 | -0.92 / 3.81 | 1.564 | 0.159 | 0.687 | 0.285 |
+| tt_hot_1v95 | 1.95 | 85 | -0.80 / 3.93 | 1.670 | 0.153 | 0.655 | 0.283 |
+| ss_hot_1v95 | 1.95 | 85 | -0.85 / 4.02 | 1.690 | 0.155 | 0.665 | 0.291 |
+| ff_cold_1v5 | 1.5 | -20 | -0.85 / 3.85 | 1.458 | 0.172 | 0.742 | 0.314 |
+| ff_cold_1v95 | 1.95 | -20 | -0.78 / 3.99 | 1.579 | 0.165 | 0.703 | 0.306 |
+
+Every one holds both rows. The tightest is ss_cold_rc_low_1v5 (0.761), where low resistors shorten Rdeg and raise gm_ea, which shrinks the LSB and the input-referred offset alike.
+
 ## Cases outside a limit
 
 The whole circuit calibrates, closes its loop and regulates at every crossing, and the loop keeps at least 43.8 degrees of phase margin (ss_cold_rc_low_1v5 at 1 mA, where low resistors shorten Rz and Rdeg). Four rows have figures outside their limits.

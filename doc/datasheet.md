@@ -130,7 +130,7 @@ The noise figure of a clocked circuit is an estimate: ngspice has no periodic no
 
 ## Output error before and after trim
 
-Before trim, with the code held at 16, the output error is set by ea's input offset and the divider's mismatch. After trim it is the residue of one LSB of the trim DAC (about 0.8 mV at the output) plus the input that moves ea from the comparator's trip level to the pass gate's level, which is largest at ff_hot. The model gives both over many seeds, and the whole circuit checks it at the seeds that CI runs.
+Before trim, with the code held at 16, the output error is set by ea's input offset and the divider's mismatch. After trim it is the residue that the keep-or-clear search leaves, up to one LSB of the trim DAC (1.54 to 1.64 mV at ea's input and 2.05 to 2.18 mV at the output, means of the 24 samples a corner of the dac_range bench in the whole run), plus the input that moves ea from the comparator's trip level to the pass gate's level, which is largest at ff_hot. The DAC's 31 LSB span 40.5 to 58.7 mV at ea's input over the four corners and thirteen crossings of supply and temperature ends, and the mean and four sigma of the untrimmed offset (sigma 3.6 to 4.4 mV over 24 samples) lie within the 15 LSB of room on the tighter side at each of them (`make dac-crossings`, doc/corners.md). The model gives both over many seeds, and the whole circuit checks it at the seeds that CI runs.
 
 | corner | seeds | view | before trim, mean / sigma / worst | after trim, mean / sigma / worst |
 |---|---|---|---|---|
@@ -150,14 +150,14 @@ Two rows are missed, and analysis with seven recorded attempts shows both out of
 
 | row | figure | limit | cause |
 |---|---|---|---|
-| gate_high_margin (own row, DR5) | -138.3 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
-| regulates_load_range (own row) | 10.1 mV at ff_hot, no load | at most 8 mV | The same case. ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
+| gate_high_margin (own row, DR5) | -143.7 mV at ff_hot, no load | at least 50 mV | At 1.95 V, fast and 85 C the leaky no-load pass gate sits above ea's highest useful output. The best attempt (+56.2 mV) broke gate_low_margin and the load step. |
+| regulates_load_range (own row) | 10.3 mV at ff_hot, no load | at most 8 mV | The same case. ea sits at its top and loses gain, so the output rises. At 1 mA and 10 mA the error is within 8 mV at every corner. |
 
-At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch, in `signoff sim` runs of 2026-12-25 before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted. They were not run again on the drawn top, whose no-load figure in the whole run is 10.12 mV against 10.9 mV then. Since the keep-alive, the bleeder is off during the search and turns on later, which does not change the steady no-load figure:
+At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The least load was found with the calibrate bench at ff_hot without mismatch on the extracted top (`signoff sim signoff/talon_rail.toml calibrate --corner ff_hot --samples 0 --at iload=...`, 2026-12-26); the search ends on code 15 at every load:
 
 | load | 0 | 5 uA | 10 uA | 15 uA | 20 uA | 50 uA | 100 uA | 200 uA |
 |---|---|---|---|---|---|---|---|---|
-| output error | 10.9 mV | 9.64 mV | 8.66 mV | 7.87 mV | 7.23 mV | 5.10 mV | 3.98 mV | 3.48 mV |
+| output error | 10.26 mV | 9.13 mV | 8.25 mV | 7.54 mV | 6.97 mV | 5.07 mV | 4.09 mV | 3.65 mV |
 
 If the digital core can idle below 15 uA at high temperature on a fast part, a bleed of 15 uA on vout keeps the output within 8 mV.
 

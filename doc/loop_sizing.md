@@ -13,7 +13,7 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, wi
 | ea | folding sources | pfet_01v8 80/1, about 22 uA each | low Vdsat, bias line 0.34 V above ground at ss_cold |
 | ea | PMOS cascodes | pfet_01v8 80/0.5 | the replica under Rcp (2 uA, 150 mV) sets the sources' Vds |
 | ea | NMOS mirror | nfet_01v8 8/2 under 8/0.5 cascodes | Rcn (150 mV) sets the load devices' Vds |
-| ea | trim unit bias | pfet_01v8 1.0/2 into eight 0.5/4 units | LSB 2 Iu / gm_ea near 0.8 mV at ss_hot, four sigma of offset within range (notes/cal-dac-range-samples.md) |
+| ea | trim unit bias | two pfet_01v8 1.0/2 fingers into eight 0.5/4 units | LSB 2 Iu / gm_ea near 1.5 mV at ea's input, the mean and four sigma of offset within the range at every corner (notes/cal-dac-range-signed-share.md) |
 | pass_device | ten groups | pfet_01v8 250/0.15, 2.5 mm | gate at 10 mA and ss_cold is 0.45 V |
 | rzcz | Rz | res_high_po 1.41 x 55 um, about 12.7 kOhm | ea's current moves the gate through Rz during a step |
 | rzcz | Cz | four cap_mim_m3_1 50 x 66 um, 26.5 pF | over eleven times the no-load gate capacitance with the drawn gate wiring |
@@ -21,7 +21,7 @@ The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, wi
 | divider | Cff across the top unit | cap_mim_m3_1 16 x 16 um, 0.5 pF | cancels the tap pole against the mux and ea's input |
 | bleeder | sink | nfet_01v8 18/2, 48 uA at tt | least pass current near 60 uA with the divider |
 
-The unit trim current follows gm_ea. With Rdeg at 11 um the LSB read 0.60 mV at tt (dac_range bench, schematic), so the feed of the dac_bias diode was shortened from L = 2.5 to L = 2 um, which gives 0.75 mV at tt, 0.79 mV at ss_cold, 0.62 mV at ss_hot and 0.74 mV at ff_hot (dac_range bench, schematic, no mismatch). With gm_ea of 0.088 mS at tt this is a unit current near 33 nA.
+The unit trim current follows gm_ea. Two feed fingers of 1/2 um give the dac_bias diode 0.645 uA at tt, a unit current near 81 nA, and an LSB at ea's input of 1.59 mV at tt, 1.54 mV at ss_cold, 1.58 mV at ss_hot and 1.64 mV at ff_hot (means of the dac_range bench's 24 samples a corner, extracted ea and trim_dac). A 1 um pfet's current falls with temperature as gm_ea does, so the LSB moves by 4 % at most between -20 and 85 C at one process and supply.
 
 ## Loop split
 

@@ -11,3 +11,7 @@ A `signoff sim` run of both decks at tt without mismatch on 2026-12-25 printed t
 ## Why the leaves serve
 
 The extraction is capacitance only, and the bench solves operating points only, so the top's wiring cannot move its figure. Each leaf is still simulated from its own extraction, with the same devices as in the top. The bench therefore stays on the leaves. A seed draws the leaves' mismatch in another order than in the whole circuit, as it did before the top was drawn, so the bench's samples are not the calibrate bench's samples.
+
+## Fewer leaves
+
+Once the rows took 24 samples a corner instead of 8, the bench's 32 runs became 96. The pass device, Rz-Cz, mid_ref and the comparator draw no DC current from ea_out or the folding nodes while cal is high, so the bench now places only ea, trim_dac and cal_switches, 186 devices instead of 292. A `signoff sim` run at tt with 24 samples printed the same figures to 1e-4 mV (offset 13.1446 mV at sample 20 with both decks) in 130 s of user CPU against 219 s.
