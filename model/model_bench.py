@@ -25,6 +25,9 @@ COMPARATOR_RESOLUTION_V = 1e-3
 TRIAL_S = 2e-6
 STROBE_S = 1.5e-6
 STEP = "5n"
+# rinp joins inp to its forcing source for operating points and is opened for the search's transient
+FORCED_OHM = 1
+OPEN_OHM = 1e15
 STROBE = "tran 10n 450n"
 
 NOISE = "noise v(vout) vref dec 20 10 100k"
@@ -180,7 +183,7 @@ class Search:
             self.session.command("alter @vclk[pulse] = [ 0 0 1 1n 1n 1n 2 ]")
             self.session.set_code(trials[0])
             self.code = None
-            self.session.command("alter vinp dc = 0.9")
+            self.session.command(f"alter rinp = {OPEN_OHM:g}")
             stop = (model.BITS - 1) * TRIAL_S + STROBE_S + 10e-9
             self.session.command(f"stop when time = {STROBE_S:.9g}\ntran {STEP} {stop:.9g}")
             self.applied = trials[:1]
@@ -197,8 +200,9 @@ class Search:
         return found[0]
 
     def clear_strobes(self):
-        """Remove the transient's breakpoints, which would otherwise act on later analyses."""
-        self.session.command("delete all\ndestroy all")
+        """Remove the transient's breakpoints, which would otherwise act on later analyses, and
+        join inp to its forcing source again."""
+        self.session.command(f"delete all\ndestroy all\nalter rinp = {FORCED_OHM:g}")
         self.applied = None
 
     def comparator_trip(self, code):

@@ -34,8 +34,11 @@ vtrim0 trim0_src 0 0
 rtrim0 trim0_src trim0 1k
 
 * Drive inp from a source that overrides the calibration switch. Its current through the
-* switch and rref moves vref a little, so the input is read back as v(inp) - v(vref).
-vinp xcore.inp 0 0.9
+* switch and rref moves vref a little, so the input is read back as v(inp) - v(vref). The
+* model bench opens rinp for the search's transient, where the calibration switch alone ties
+* inp to vref as in the whole circuit, because ea's settling between strobes depends on it.
+vinp inp_force 0 0.9
+rinp inp_force xcore.inp 1
 
 .control
 set num_threads=1

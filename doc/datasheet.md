@@ -134,11 +134,11 @@ Before trim, with the code held at 16, the output error is set by ea's input off
 
 | corner | seeds | view | before trim, mean / sigma / worst | after trim, mean / sigma / worst |
 |---|---|---|---|---|
-| tt | 32 | model, `make model-stats` of 2026-12-25 | +1.69 / 5.52 / +17.80 mV | +0.81 / 0.49 / +1.96 mV |
-| ff_hot | 32 | model, `make model-stats` of 2026-12-25 | +3.51 / 5.43 / +18.64 mV | +2.74 / 0.61 / +4.21 mV |
+| tt | 32 | model on the extracted top, `make model-stats` of 2026-12-26 | +0.50 / 5.78 / +12.91 mV | +1.12 / 0.75 / +2.58 mV |
+| ff_hot | 32 | model on the extracted top, `make model-stats` of 2026-12-26 | +2.14 / 5.55 / +15.14 mV | +3.15 / 0.75 / +4.31 mV |
 | tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted top cell, whole circuit, whole run | not run | worst 4.08 mV (ff_hot sample 8) |
 
-At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.210 mV (ff_hot sample 3), and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. The model's code equals the circuit's at every one of those seeds. The two model rows of the table above come from `make model-stats` before the top cell was drawn, with ea, trim_dac, pass_device and rzcz extracted and the other leaves schematic, and were not run again on the drawn top. In that run seed 20 needs code 31 at both corners, the end of the trim range, and still ends within 2.3 mV. doc/model-stats.md gives the table as its script writes it.
+At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.210 mV (ff_hot sample 3), and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. The model's code equals the circuit's at every one of those seeds. The two model rows of the table above come from block runs of the extracted top, and no seed of them ends on code 0 or 31. doc/model-stats.md gives the table as its script writes it.
 
 The model (model/talon_model.py) computes the regulated output as vout = (vref + vos(code, vg)) / beta, with beta the divider's ratio with its mismatch and vos ea's input offset at a code with its output at the pass gate's level vg. It replays the five decisions of the search on ea's output at each strobe against the comparator's trip level, reading that output from one transient of ea under the trial codes in turn, because near balance ea has not settled by the strobe (doc/notes/model-settling-limited-decisions.md). Every parameter comes from block runs of ldo_core at the same corner and seed.
 
