@@ -3,10 +3,6 @@ talon-rail trim DAC range against ea offset
 .include ../spice/ea.spice
 .include ../spice/trim_dac.spice
 .include ../spice/cal_switches.spice
-.include ../spice/pass_device.spice
-.include ../spice/rzcz.spice
-.include ../spice/comparator.spice
-.include ../spice/mid_ref.spice
 
 * supply and bias
 vsupply vin 0 {vdd}

@@ -45,7 +45,7 @@ The plan was read against the specification by readers who had no part in it. Ea
    * - DR7
      - Comparing the model on nominal runs alone cannot catch a wrong model, because the error after calibration is then only 0.3 to 1 mV.
      - serious
-     - The model is compared seed by seed on four mismatch seeds at every corner, on the signed error and the chosen code, with ldo_core instantiated first so a seed draws the same devices in every deck. The model bench fails when ldo_core held at the circuit's code differs from the whole circuit by more than 0.3 mV (at most 0.0005 mV in the whole run). A planted patch that makes the model's replay keep a bit on the wrong side (``tests/faults/model_keeps_bit_on_high.patch``) is applied to a copy by ``tests/test_model.py``, and the known-offset test then gives another code.
+     - The model is compared seed by seed on four mismatch seeds at every corner, on the signed error and the chosen code, with ldo_core instantiated first so a seed draws the same devices in every deck. The model bench fails when ldo_core held at the circuit's code differs from the whole circuit by more than 0.3 mV (at most 0.007 mV in the whole run). A planted patch that makes the model's replay keep a bit on the wrong side (``tests/faults/model_keeps_bit_on_high.patch``) is applied to a copy by ``tests/test_model.py``, and the known-offset test then gives another code.
      - ``model_agreement`` at four seeds at every corner; own row ``model_code_agreement`` at the same seeds, met once the replay read ea's settling between strobes from a transient block run (doc/notes/model-settling-limited-decisions.md); ``test_sign_fault_is_caught_by_the_known_offset``
    * - DR8
      - Raising only the tail does not raise the amplifier's slew current, and a larger tail also raises gm_ea, which shrinks the LSB and costs phase margin at 1 mA.
@@ -190,13 +190,13 @@ The plan for the brown-out flag, the power-up and the drawing of the remaining l
    * - DR26
      - At 90 s a whole-circuit run, the sixty or so whole-circuit runs put CI on 2 cores near 75 minutes. A hysteresis read on a 6 mV/us ramp gains about 12 mV a side from the comparator's 2 us delay, so it passes with no hysteresis built.
      - moderate
-     - The calibrate run keeps its 20 ns step ceiling and stopped at 33 us (DR9, 45 us since the keep-alive), which held a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder. With the keep-alive, whose search waits for the output and whose release runs to 45 us, and a dozen more whole-circuit runs, the clean-clone runs of .ci/run of 2026-12-26 used 79.5, 89.3, 101.6 and 93.5 minutes of user CPU time on the same analog circuit (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
+     - The calibrate run keeps its 20 ns step ceiling and stopped at 33 us (DR9, 45 us since the keep-alive), which held a whole-circuit run near 25 s of CPU, and the DAC range bench finds its crossings by regula falsi. ``make test`` then took 93.6 minutes of user CPU time, about 50 minutes on 2 cores. On the drawn top, with the pass device in 50 fingers of 50 um, a calibrate run at tt takes 15.9 s of CPU when rerun alone from its run folder. With the keep-alive, whose search waits for the output and whose release runs to 45 us, and a dozen more whole-circuit runs, the clean-clone run of .ci/run of 2026-12-26 (10:25 UTC) used 84.6 minutes of user CPU time (README, Getting started). bo_threshold reads both thresholds on ramps of 0.5 mV/us, where the detector's delay of 0.3 to 0.4 us adds 0.2 mV at most.
      - own row ``bo_hysteresis`` at every corner with 8 seeds, which the planted fault ``bo_hysteresis_open`` fails (2.1 mV with the switch's gate on vss, at tt in a ``signoff sim`` run on a patched copy); the user CPU time of ``time make test``, given in the README
 
 Review of the keep-alive regulator
 ----------------------------------
 
-The plan for the keep-alive regulator was read in the same way, and four of its cases bear on the part built so far. DR30 and DR31 concern the sleep mode, which is not built yet (``signoff/pending``). Every figure below is from the whole run of 2026-12-26 (00:13 UTC) in a clean-clone run of .ci/run, on the extracted top cell and the keep-alive's own extraction, unless the row names another run.
+The plan for the keep-alive regulator was read in the same way, and four of its cases bear on the part built so far. DR30 and DR31 concern the sleep mode, which is not built yet (``signoff/pending``). Every figure below is from the whole run of 2026-12-26 (10:25 UTC) in a clean-clone run of .ci/run, on the extracted top cell and the keep-alive's own extraction, unless the row names another run.
 
 .. list-table::
    :header-rows: 1

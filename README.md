@@ -30,52 +30,53 @@ Every figure below is from `signoff` with the kit's models. Every block is drawn
 <!-- results table, typed out by make results -->
 | Row | Limit | At tt | Worst | Where | Status | Blocks simulated from layout |
 |---|---|---|---|---|---|---|
-| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.01 to 1.555 (8 samples) | 3.604 | ff_hot sample 8 | met | ldo_core, the drawn top |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 0.913 | 0.913 | tt | met | ldo_core, the drawn top |
-| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 0.913 | 2.963 | ff_hot | met | ldo_core, the drawn top |
-| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 37.01 to 37.01 (8 samples) | 37.009 | ss_cold sample 3 | met | ldo_core, the drawn top |
-| Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 116.3 | 116.35 | tt iload=0.0 | met | ldo_core, the drawn top |
-| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 69.11, 65.78, 55.19, 68.58 | 49.191 | ss_cold iload=0.001 | met | ldo_core, the drawn top |
-| Output at 10 mA against its value at 1 mA | at most 1 % | 0.01488 | 0.0077969 | ss_cold | met | ldo_core, the drawn top |
-| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 139.2 | 179.74 | ff_hot | met | ldo_core, the drawn top |
-| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180 | 227.89 | ff_hot | met | ldo_core, the drawn top |
-| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0003454 to 0.002479 (4 samples) | 0.2114 | ff_hot sample 3 | met | ldo_core |
-| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.61 | 71.363 | ss_hot | missed (stretch) | ldo_core, the drawn top |
-| Supply rejection at 1 kHz and 1 mA | at least 40 dB | 59.64 | 50.953 | ff_hot | met (stretch) | ldo_core, the drawn top |
+| Output error after calibration at 1 mA, every corner and mismatch seed, whole circuit on transistors | at most 8 mV | 0.116 to 2.581 (8 samples) | 4.361 | ff_hot sample 5 | met | ldo_core, the drawn top |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, typical corner | at most 8 mV | 1.351 | 1.351 | tt | met | ldo_core, the drawn top |
+| Whole circuit calibrates, closes its loop and regulates at 1 mA, every corner without mismatch | at most 8 mV | 1.351 | 3.204 | ff_hot | met | ldo_core, the drawn top |
+| Output within 1% of final, calibration done, after enable, whole circuit on transistors | at most 40 us | 37.01 to 37.01 (8 samples) | 37.009 | ss_cold sample 7 | met | ldo_core, the drawn top |
+| Supply current after calibration at no load, whole circuit on transistors | at most 120 uA | 116.7 | 116.71 | tt iload=0.0 | met | ldo_core, the drawn top |
+| Regulation loop phase margin at loads of 0, 0.1, 1 and 10 mA with 100 pF | at least 40 deg | 69.04, 65.64, 54.65, 67.42 | 48.17 | ss_cold iload=0.001 | met | ldo_core, the drawn top |
+| Output at 10 mA against its value at 1 mA | at most 1 % | 0.01318 | 0.007247 | ss_cold | met | ldo_core, the drawn top |
+| Undershoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 140 | 180.31 | ff_hot | met | ldo_core, the drawn top |
+| Overshoot for load steps between 0.1 and 10 mA with 1 us edges, both directions | at most 250 mV | 180.3 | 228.05 | ff_hot | met | ldo_core, the drawn top |
+| Model's signed post-calibration output error against the whole circuit on transistors, seed by seed | at most 2 mV | 0.0008169 to 0.002006 (4 samples) | 0.20573 | ff_hot sample 3 | met | ldo_core |
+| Integrated output noise 10 Hz to 100 kHz at 1 mA, estimated from .noise | at most 60 uV | 67.18 | 71.029 | ss_hot | missed (stretch) | ldo_core, the drawn top |
+| Supply rejection at 1 kHz and 1 mA | at least 40 dB | 61.11 | 52.192 | ff_hot | met (stretch) | ldo_core, the drawn top |
 | Failed checks of the self-checking logic bench and its reset test | at most 0 | 0 | 0 | tt | met | none (logic) |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 ns | 243.2 | 243.23 | tt | met | none (logic) |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 ns | 0.09 | 0.09 | tt | met | none (logic) |
 | Routing and design-rule violations of the logic's layout | at most 0 | 0 | 0 | tt | met | none (logic) |
-| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.134, 0.735 | 10.119 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
+| Whole circuit calibrates and regulates within 8 mV of 1.2 V at no load and at 10 mA, every corner without mismatch | at most 8 mV | 1.553, 1.19 | 10.256 | ff_hot iload=0.0 | missed | ldo_core, the drawn top |
 | The code that the whole circuit's search ends on is one that the model's replay gives, seed by seed (DR7) | at least 1 | 1 to 1 (4 samples) | 1 | tt sample 1 | met | ldo_core |
-| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 0.9148 | 0.91478 | tt | met | ldo_core |
-| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.345 | 1.3445 | tt | measured (stretch) | ldo_core, the drawn top |
-| Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 155 | 119.56 | ss_cold | met | ldo_core, the drawn top |
-| Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 89.9 | 108.3 | ss_cold | met | ldo_core, the drawn top |
-| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.22 | 9.2203 | tt | measured (stretch) | ldo_core, the drawn top |
-| Untrimmed offset as a share of the trim DAC's half range, every sample | at most 1 | 0.001963 to 0.5405 (8 samples) | 0.57533 | ss_cold sample 7 | met | ea, trim_dac, pass_device, rzcz, comparator, mid_ref, cal_switches |
-| Sigma of the untrimmed offset as a share of the DAC's half range (four sigma within range) | sigma at most 0.25 | 0.1727 | 0.17996 | ss_cold, sigma of 8 samples | met | ea, trim_dac, pass_device, rzcz, comparator, mid_ref, cal_switches |
-| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 14.02 | 12.219 | ff_hot | met | ldo_core, the drawn top |
+| Model's post-calibration output error at 1 mA, typical corner without mismatch | at most 8 mV | 1.353 | 1.3526 | tt | met | ldo_core |
+| Peak supply current after cal falls, while the pass gate climbs from ea's low rail to its regulating level, for the datasheet (DR15) | none (mA) | 1.345 | 1.3454 | tt | measured (stretch) | ldo_core, the drawn top |
+| Error amplifier tail Vds above Vdsat (DR4) | at least 50 mV | 154.8 | 119.3 | ss_cold | met | ldo_core, the drawn top |
+| Least Vds above Vdsat of the PMOS folding sources and cascodes (DR4) | at least 50 mV | 92.63 | 111.44 | ss_cold | met | ldo_core, the drawn top |
+| Peak output current of the error amplifier for a 100 mV input step, into the pass gate (DR8) | none (uA) | 9.208 | 9.2076 | tt | measured (stretch) | ldo_core, the drawn top |
+| Untrimmed offset as a share of the trim DAC's half range, every sample, within the 15 LSB of room on the tighter side | at most 0.967 | 0.004031 to 0.3037 (24 samples) | 0.31753 | ss_cold sample 20 | met | ea, trim_dac, cal_switches |
+| Sigma of the signed untrimmed offset as a share of the DAC's half range | sigma at most 0.25 | 0.1627 | 0.17636 | ss_cold, sigma of 24 samples | met | ea, trim_dac, cal_switches |
+| Mean and four sigma of the signed untrimmed offset within the DAC's room on each side: 4/3 of the signed share, mean +- 3 sigma, within 15 of the half range's 15.5 LSB | 3sigma at least -0.967, 3sigma at most 0.967 | -0.6989, 0.6031 | -0.75628 | ss_cold, 3sigma of 24 samples | met | ea, trim_dac, cal_switches |
+| Cz against the pass device's no-load gate capacitance (DR1) | at least 10 | 14.02 | 12.22 | ff_hot | met | ldo_core, the drawn top |
 | Feedback mux on-resistance at 0.9 V, which keeps the tap's pole far above the crossover (DR2, DR3) | at most 5000 Ohm | 436.5 | 4346.1 | ss_cold | met | cal_switches |
 | Comparator decides 1 mV of overdrive right in both polarities | at least 1 | 1 | 1 | tt | met | comparator |
 | Clock edge to output at 1 mV of overdrive, within the strobe's high phase | at most 250 ns | 2.294 | 9.072 | ss_cold | met | comparator |
-| Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 554.3 | 114.16 | ss_cold | met | ldo_core, the drawn top |
-| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 157 | -138.31 | ff_hot | missed | ldo_core, the drawn top |
-| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0.012 | 0.064 | ss_hot | met | ldo_core, the drawn top |
-| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.3351 to 2.308 (16 samples) | 2.447 | ss_cold hold_temp=85 sample 4 | met | ldo_core, the drawn top |
-| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.009473 to 1.547 (16 samples) | 1.4963 | ss_hot hold_temp=-20 sample 1 | met | ldo_core, the drawn top |
+| Pass gate at 10 mA above the error amplifier's lowest output (DR4) | at least 100 mV | 561.5 | 118.92 | ss_cold | met | ldo_core, the drawn top |
+| Error amplifier's highest output above the pass gate at no load (DR5) | at least 50 mV | 150.6 | -143.72 | ff_hot | missed | ldo_core, the drawn top |
+| Output at the rise of ready against its final value, 1 % of 1.2 V (DR10) | at most 12 mV | 0.012 | 0.063 | ss_hot | met | ldo_core, the drawn top |
+| Output error at 1 mA and 85 C with the code found at -20 C | at most 8 mV | 0.6568 to 3.323 (16 samples) | 2.97 | ss_cold hold_temp=85 sample 3 | met | ldo_core, the drawn top |
+| Output error at 1 mA and -20 C with the code found at 85 C | at most 8 mV | 0.02132 to 2.589 (16 samples) | 2.2992 | ss_hot hold_temp=-20 sample 5 | met | ldo_core, the drawn top |
 | After vin dips to 1.2 V for 5 us, ready falls, a whole search runs again and ready rises | at least 1 | 1 | 1 | tt | met | ldo_core, the drawn top |
-| Output error at 1 mA after the search that follows a supply dip | at most 8 mV | 0.914 | 2.965 | ff_hot | met | ldo_core, the drawn top |
-| Time from vin's return after a dip to ready high with the output within 8 mV of 1.2 V | at most 40 us | 36.81 | 37.416 | ss_cold | met | ldo_core, the drawn top |
+| Output error at 1 mA after the search that follows a supply dip | at most 8 mV | 1.352 | 3.206 | ff_hot | met | ldo_core, the drawn top |
+| Time from vin's return after a dip to ready high with the output within 8 mV of 1.2 V | at most 40 us | 36.81 | 37.41 | ss_hot | met | ldo_core, the drawn top |
 | ready high before a whole search at a power-up with en tied high, vin ramped from 0 in 10 us (DR22) | at most 0 | 0, 0 | 0 | tt late_bias=0 | met | ldo_core, the drawn top |
 | ready high at the end of a power-up with en tied high | at least 1 | 1, 1 | 1 | tt late_bias=0 | met | ldo_core, the drawn top |
-| Output error at 1 mA after a power-up with en tied high | at most 8 mV | 0.915, 0.914 | 2.965 | ff_hot late_bias=1 | met | ldo_core, the drawn top |
-| Output error at 1.5 and 1.95 V, 1 mA, with the code found with vin held at 1.45 V (DR21) | at most 8 mV | 0.997 to 2.266 (8 samples) | 4.117 | ff_hot sample 3 | met | ldo_core, the drawn top |
+| Output error at 1 mA after a power-up with en tied high | at most 8 mV | 1.352, 1.352 | 3.206 | ff_hot late_bias=0 | met | ldo_core, the drawn top |
+| Output error at 1.5 and 1.95 V, 1 mA, with the code found with vin held at 1.45 V (DR21) | at most 8 mV | 0.822 to 3.005 (8 samples) | 5.17 | ff_hot sample 2 | met | ldo_core, the drawn top |
 | Calibration completes with vin held at 1.45 V, the lowest release level (DR21) | at least 1 | 1 to 1 (8 samples) | 1 | tt sample 1 | met | ldo_core, the drawn top |
-| Error amplifier tail Vds above Vdsat with vin at 1.45 V (DR21) | at least 50 mV | 151.7 | 119.12 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
-| Least Vds above Vdsat of the PMOS folding sources and cascodes with vin at 1.45 V (DR21) | at least 50 mV | 86.84 | 103.46 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
+| Error amplifier tail Vds above Vdsat with vin at 1.45 V (DR21) | at least 50 mV | 151.4 | 118.85 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
+| Least Vds above Vdsat of the PMOS folding sources and cascodes with vin at 1.45 V (DR21) | at least 50 mV | 89.58 | 106.66 | ss_cold vdd=1.45 | met | ldo_core, the drawn top |
 | Brown-out flag raised while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA | at most 0 | 0 | 0 | tt | met | ldo_core, the drawn top |
-| Output deviation while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA, for the datasheet | none (mV) | 25.29 | 25.286 | tt | measured (stretch) | ldo_core, the drawn top |
+| Output deviation while vin steps between 1.5 and 1.95 V with 1 us edges at 1 mA, for the datasheet | none (mV) | 25.3 | 25.302 | tt | measured (stretch) | ldo_core, the drawn top |
 | Supply at which the brown-out flag falls on a ramp up at 0.5 mV/us, every corner and mismatch sample | at least 1.45, at most 1.49 V | 1.473 to 1.479 (15 samples) | 1.4798 | ss_hot sample 5 | met | brown_out |
 | Supply at which the brown-out flag rises on a ramp down at 0.5 mV/us, every corner and mismatch sample | at least 1.35 V | 1.423 to 1.429 (16 samples) | 1.4222 | ss_hot sample 8 | met | brown_out |
 | Release level above the trip level, both read on ramps slow enough that the comparator's delay adds nothing | at least 20 mV | 50.01 to 50.44 (8 samples) | 50.011 | tt sample 8 | met | brown_out |
@@ -89,10 +90,10 @@ Every figure below is from `signoff` with the kit's models. Every block is drawn
 | Least output at 100 uA from 8 us after en through the search, the close and the keep-alive's release | at least 1.15 V | 1.173 | 1.1707 | ss_hot iload=0.0001 | met | ldo_core, the drawn top |
 | Highest output at 100 uA from 8 us after en through the search, the close and the keep-alive's release | at most 1.25 V | 1.243 | 1.2466 | ff_hot iload=0.0001 | met | ldo_core, the drawn top |
 | Least output at 100 uA from 2 us after vin returns from a dip to 1.2 V through the search that follows | at least 1.15 V | 1.173 | 1.1707 | ss_hot iload=0.0001 | met | ldo_core, the drawn top |
-| Least output at 100 uA while vin falls to 1.35 V, below the trip level, with 1 us edges for 10 us, and through the search that follows | at least 1.15 V | 1.173 | 1.1549 | ff_hot dip_level=1.35 dip_width=1e-05 edge_time=1e-06 iload=0.0001 | met | ldo_core, the drawn top |
+| Least output at 100 uA while vin falls to 1.35 V, below the trip level, with 1 us edges for 10 us, and through the search that follows | at least 1.15 V | 1.173 | 1.1552 | ff_hot dip_level=1.35 dip_width=1e-05 edge_time=1e-06 iload=0.0001 | met | ldo_core, the drawn top |
 | After vin falls to 1.35 V with 1 us edges for 10 us at 100 uA, ready falls, a whole search runs again and ready rises | at least 1 | 1 | 1 | tt dip_level=1.35 dip_width=1e-05 edge_time=1e-06 iload=0.0001 | met | ldo_core, the drawn top |
 | ka_on falls before ready rises at the end of a search at 1 mA | at least 1 | 1 | 1 | tt | met | ldo_core, the drawn top |
-| Keep-alive's current from vin at no load once ready is high, whole circuit on transistors | at most 0.2 uA | 0.02746 | 0.027456 | tt iload=0.0 | met | ldo_core, the drawn top |
+| Keep-alive's current from vin at no load once ready is high, whole circuit on transistors | at most 0.2 uA | 0.02745 | 0.027455 | tt iload=0.0 | met | ldo_core, the drawn top |
 
 The table was typed out by `make results` (scripts/results_table.py) from the whole `signoff run` of 2026-12-26 and, for the rows that the configuration sets at other corners, `signoff sim --corner tt` runs of their benches.
 <!-- end of results table -->
@@ -109,7 +110,7 @@ The core measures 364.3 x 204.6 um, 0.075 mm2, and the calibration logic is rout
 
 | cell | picture | size (um) | drawn as | own row, extracted figure at its worst corner |
 |---|---|---|---|---|
-| ea | ![ea](doc/layout/ea.png) | 44.5 x 43.2 | input pair as A B B A over B A A B with dummy poly at the ends, split tails on separate diffusions, Cf on the met3-met4 MIM | ea_open_loop_gain, 53.7 dB at ff_hot (at least 52) |
+| ea | ![ea](doc/layout/ea.png) | 44.5 x 43.2 | input pair as A B B A over B A A B with dummy poly at the ends, split tails on separate diffusions, Cf on the met3-met4 MIM | ea_open_loop_gain, 54.8 dB at ff_hot (at least 52) |
 | trim_dac | ![trim_dac](doc/layout/trim_dac.png) | 26.6 x 32.9 | 31 units in a 3 x 11 array inside a ring of dummies, point-symmetric so every bit's centroid is the centre | trim_dac_monotonic, 0.90 of a mean step at ss_cold (at least 0.5) |
 | pass_device | ![pass_device](doc/layout/pass_device.png) | 42.5 x 51.5 | 50 fingers of 50 um in five groups of ten, each group between two well taps, gate bars at both ends joined by trunks at both sides, alternating vin and vout met2 strips over the fingers, met2 rails 5 um wide for 10 mA at 85 C; turned a quarter in the top | full_load_current, 10.7 mA at ss_cold with 0.3 V dropout (at least 10) |
 | rzcz | ![rzcz](doc/layout/rzcz.png) | 114.6 x 137.2 | Rz in three straight segments joined on met1, Cz as four MIM units on one met3 plate | cz_at_gate, 24.7 pF at ff_hot (at least 20) |
@@ -120,7 +121,7 @@ The core measures 364.3 x 204.6 um, 0.075 mm2, and the calibration logic is rout
 | cal_switches | ![cal_switches](doc/layout/cal_switches.png) | 20.6 x 27.1 | each lvt NMOS switch in its own p-well pocket inside deep n-well, its body strapped to the net it passes, each PMOS switch in a well tied to its body net | mux_on_resistance, 4346 Ohm at ss_cold (at most 5000 Ohm) |
 | brown_out | ![brown_out](doc/layout/brown_out.png) | 90.2 x 111.5 | 19 units of two 100 um segments with a dummy between every two, the seven units above the tap in the middle, the comparator's pair and loads side by side, the port's two-inverter buffer at the end of the device column | bo_delay, 0.50 us at ss_hot into 1 pF (at most 2 us) |
 | keep_alive | ![keep_alive](doc/layout/keep_alive.png) | 67.5 x 70.8 | input pair as five vref and three tap fingers of 6/2 um in two diffusions with the fixed vref fingers symmetric about the centre, the mirror and the pass device beside them, the timer's capacitor, Rz and Cc on MIM and poly above | keep_alive_phase_margin, 63.8 deg at ss_hot with no load (at least 45 deg) |
-| ldo_core | top, above | 364.3 x 204.6 | the leaves in two rows on a met4 channel, drive and gate apart, the keep-alive's supply on its own port vin_keep | core_phase_margin, 49.2 deg at ss_cold and 1 mA (at least 40 deg) |
+| ldo_core | top, above | 364.3 x 204.6 | the leaves in two rows on a met4 channel, drive and gate apart, the keep-alive's supply on its own port vin_keep | core_phase_margin, 48.2 deg at ss_cold and 1 mA (at least 40 deg) |
 
 The figures are from the `signoff run` of each configuration in the clean-clone run that the Getting started section names. `make pictures` renders the pictures with layout/render.py.
 
@@ -133,7 +134,7 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run`, which runs `make test`, took 13.5 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (00:13 UTC), with 79.5 minutes of user CPU time, and 15.5, 17.6 and 15.7 minutes with 89.3, 101.6 and 93.5 minutes of user CPU time when run again on clean clones at 00:33, 00:52 and 01:36 UTC after changes that leave the analog circuit and its figures unchanged (the last one resynthesised the logic, whose routed figures in the table are from that run), all within the project's budget of 110 minutes. The spread between these runs of the same circuit comes from the host, which ran nothing else during them. The costliest benches were calibrate (48 runs, about 18 minutes), the model bench (17, about 17), supply_drift (32, about 14), dip (12, about 10) and dac_range (32, about 5), read from the run folders' file times in the second run. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 439 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
+`.ci/run`, which runs `make test`, took 14.2 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (10:25 UTC), with 84.6 minutes of user CPU time, within the project's budget of 110 minutes; the figures of the table are from that run. The costliest benches were calibrate (48 runs, about 17 minutes), the model bench (17, about 17), supply_drift (32, about 12), dac_range (96, about 9) and dip (12, about 8), read from the run folders' file times in the 10:25 run. The DAC range bench runs 24 samples a corner and places only the three leaves that set its operating points. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 440 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
 
 Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make dac-crossings` runs the DAC range bench with 24 samples at thirteen crossings of process, supply end and temperature end (outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, dip, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 

@@ -80,43 +80,43 @@ The figures are from the whole run that the Results section names, on the detect
 
 A supply held anywhere from 1.5 to 1.95 V, or stepped across that range in 1 us, never raises the flag. At 1 mA such a step moves the output by 25.2 mV at tt and by 34.4 mV at ff_hot, and the flag stays below 25 mV.
 
-If vin dips below the trip level while en is high, the flag rises within the delay above and ready falls at once. The main loop stays closed and the keep-alive turns on, so the output is held as far as vin allows. When vin returns above the release level, the logic waits 8 cycles for the keep-alive to take the output over, opens the loop and runs a whole search from code 16, and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 36.8 us after vin's return, with the output 0.91 mV from 1.2 V, and 37.4 us at worst (ss_cold), against the 24.4 us of the detector without the keep-alive: the hand-over and the longer settle and start of the search add the rest. At 100 uA the output stays at or above 1.171 V from 2 us after vin's return through the search that follows (ss_hot), and falls to 1.123 V during the dip itself (ff_hot), where vin is below the output.
+If vin dips below the trip level while en is high, the flag rises within the delay above and ready falls at once. The main loop stays closed and the keep-alive turns on, so the output is held as far as vin allows. When vin returns above the release level, the logic waits 8 cycles for the keep-alive to take the output over, opens the loop and runs a whole search from code 16, and ready rises after it. The digital core should therefore take its reset from ready, or from brown_out and ready together, never from its own supply. In a dip from 1.8 to 1.2 V for 5 us at tt and 1 mA, ready is high again 36.8 us after vin's return, with the output 1.35 mV from 1.2 V, and 37.4 us at worst (ss_hot), against the 24.4 us of the detector without the keep-alive: the hand-over and the longer settle and start of the search add the rest. At 100 uA the output stays at or above 1.171 V from 2 us after vin's return through the search that follows (ss_hot), and falls to 1.123 V during the dip itself (ff_hot), where vin is below the output.
 
 A brown-out to 1.35 V, below the trip level but above the output, is held by the keep-alive throughout. With vin falling to 1.35 V in 1 us, held there for 10 us and returning in 1 us at 100 uA, the output stays at or above 1.155 V at every corner (ff_hot is lowest, 1.173 V at tt), and a whole search and ready follow. The lowest point is at the falling edge, where the main loop still holds the output and answers the line step. With the fall at 1 V/us instead (0.6 us from 1.95 V), an earlier `signoff sim` run of the dip bench at ff_hot on the schematic gave 1.135 V, so the 1.15 V figure above holds for edges of 1 us, not for faster ones. When vin returns after a dip or a brown-out, both pass devices are fully on after their dropout, and the output overshoots until the loops recover: up to 1.48 V for about 2 us at ff_hot and 100 uA, 1.35 V at tt and 1 mA, in the dip bench's curves of the same whole run. No row limits it, so a core that cannot take 1.5 V for 2 us needs its own protection.
 
-At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level, and meanwhile closes the main loop and turns the keep-alive on. ready rises after the hand-over and five strobes, 45.5 us after the start of the ramp, and 51.0 us when vref and ibias rise only from 12 to 15 us, with the output 0.92 mV from 1.2 V in both cases. These figures are from the same whole run, on the extracted top cell.
+At a power-up with en tied high and vin ramped from 0 to 1.8 V in 10 us, the flag holds the logic in reset until vin passes the release level, and meanwhile closes the main loop and turns the keep-alive on. ready rises after the hand-over and five strobes, 45.5 us after the start of the ramp, and 51.0 us when vref and ibias rise only from 12 to 15 us, with the output 1.35 mV from 1.2 V in both cases. These figures are from the same whole run, on the extracted top cell.
 
-On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 4.3 mV of 1.2 V over the four corners and 8 seeds a corner (4.25 mV worst at ff_hot sample 5, 1.87 mV at tt), and at ss_cold the amplifier's tail and cascodes keep 119 and 103 mV above saturation at 1.45 V (the same whole run, extracted top cell).
+On a slow supply ramp the whole search runs with vin at the release level. With vin held at 1.45 V during the search and then stepped to 1.5 and 1.95 V, the output stays within 5.2 mV of 1.2 V over the four corners and 8 seeds a corner (5.17 mV worst at ff_hot sample 2, 3.01 mV at tt), and at ss_cold the amplifier's tail and cascodes keep 119 and 107 mV above saturation at 1.45 V (the same whole run, extracted top cell).
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-26 (00:13 UTC), in a run of .ci/run on a clean clone, unless a row names another run. Every bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), and the brown-out and keep-alive rows that hold one block alone simulate that block's own extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
+Every figure below is from the whole `signoff run signoff/talon_rail.toml` of 2026-12-26 (10:25 UTC), in a run of .ci/run on a clean clone, unless a row names another run. Every bench that holds the core simulates the extraction of the drawn top cell, ldo_core (Magic, capacitance only), and the brown-out and keep-alive rows that hold one block alone simulate that block's own extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.5 V, -20 C), ss_hot (1.5 V, 85 C) and ff_hot (1.95 V, 85 C), with mismatch seeds where a row has them.
 
 | parameter | conditions | figure | limit | where | view |
 |---|---|---|---|---|---|
-| output error after calibration | 1 mA, every corner, 8 seeds a corner | 3.60 mV worst, 0.01 to 1.56 mV at tt | at most 8 mV | ff_hot sample 8 | extracted top, whole circuit with logic |
-| output error after calibration | 1 mA, every corner without mismatch | 2.96 mV worst, 0.91 mV at tt | at most 8 mV | ff_hot | extracted top, whole circuit |
-| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.12 mV worst, 1.13 and 0.74 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted top, whole circuit, missed |
+| output error after calibration | 1 mA, every corner, 8 seeds a corner | 4.36 mV worst, 0.12 to 2.58 mV at tt | at most 8 mV | ff_hot sample 5 | extracted top, whole circuit with logic |
+| output error after calibration | 1 mA, every corner without mismatch | 3.20 mV worst, 1.35 mV at tt | at most 8 mV | ff_hot | extracted top, whole circuit |
+| output error after calibration | 0 and 10 mA, every corner without mismatch | 10.26 mV worst, 1.55 and 1.19 mV at tt | at most 8 mV (own row) | ff_hot, no load | extracted top, whole circuit, missed |
 | output within 1 % of final after en | every corner, 8 seeds a corner | 37.0 us | at most 40 us | every run | extracted top, whole circuit |
-| quiescent current after calibration | no load, tt | 116.3 uA | at most 120 uA | tt | extracted top, whole circuit |
-| quiescent current with the logic | no load, tt | 118.1 uA | at most 120 uA | tt | extracted top plus the routed logic's power report |
-| phase margin | 0, 0.1, 1 and 10 mA, every corner | 49.2 deg worst | at least 40 deg | ss_cold, 1 mA | extracted top, loop bench |
-| load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0078 % | at most 1 % | ss_cold | extracted top |
-| load step undershoot | 0.1 to 10 mA, 1 us edges | 180 mV worst, 139 mV at tt | at most 250 mV | ff_hot | extracted top |
+| quiescent current after calibration | no load, tt | 116.7 uA | at most 120 uA | tt | extracted top, whole circuit |
+| quiescent current with the logic | no load, tt | 118.4 uA | at most 120 uA | tt | extracted top plus the routed logic's power report |
+| phase margin | 0, 0.1, 1 and 10 mA, every corner | 48.2 deg worst | at least 40 deg | ss_cold, 1 mA | extracted top, loop bench |
+| load regulation | 1 to 10 mA, 1.5 V, ss_cold | 0.0072 % | at most 1 % | ss_cold | extracted top |
+| load step undershoot | 0.1 to 10 mA, 1 us edges | 180 mV worst, 140 mV at tt | at most 250 mV | ff_hot | extracted top |
 | load step overshoot | 10 to 0.1 mA, 1 us edges | 228 mV worst, 180 mV at tt | at most 250 mV | ff_hot | extracted top |
-| model against transistors | signed error after calibration, 4 seeds a corner | 0.211 mV worst | at most 2 mV | ff_hot sample 3 | model against the extracted top |
-| output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.4 uV worst, 67.6 uV at tt | at most 60 uV (stretch) | ss_hot | extracted top, missed |
-| supply rejection at 1 kHz | 1 mA | 51.0 dB worst, 59.6 dB at tt | at least 40 dB (stretch) | ff_hot | extracted top |
-| inrush when the loop closes | 1 mA | 1.40 mA worst, 1.34 mA at tt | none (stretch) | ff_hot | extracted top, whole circuit |
-| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 2.45 mV | at most 8 mV | ss_cold sample 4 | extracted top |
-| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 1.50 mV | at most 8 mV | ss_hot sample 1 | extracted top |
+| model against transistors | signed error after calibration, 4 seeds a corner | 0.206 mV worst | at most 2 mV | ff_hot sample 3 | model against the extracted top |
+| output noise, 10 Hz to 100 kHz | 1 mA, from .noise | 71.0 uV worst, 67.2 uV at tt | at most 60 uV (stretch) | ss_hot | extracted top, missed |
+| supply rejection at 1 kHz | 1 mA | 52.2 dB worst, 61.1 dB at tt | at least 40 dB (stretch) | ff_hot | extracted top |
+| inrush when the loop closes | 1 mA | 1.41 mA worst, 1.35 mA at tt | none (stretch) | ff_hot | extracted top, whole circuit |
+| code held across temperature | found at -20 C, held at 85 C, 16 seeds | 2.97 mV | at most 8 mV | ss_cold sample 3 | extracted top |
+| code held across temperature | found at 85 C, held at -20 C, 16 seeds | 2.30 mV | at most 8 mV | ss_hot sample 5 | extracted top |
 | brown-out release level | vin ramped up at 0.5 mV/us, every corner, 8 seeds a corner | 1.472 to 1.480 V | 1.45 to 1.49 V (own row) | ss_hot sample 5 highest | extracted detector |
 | brown-out trip level | vin ramped down at 0.5 mV/us, every corner, 8 seeds a corner | 1.422 V lowest | at least 1.35 V (own row) | ss_hot sample 8 | extracted detector |
 | brown-out hysteresis | same ramps | 50.0 mV least | at least 20 mV (own row) | tt sample 8 | extracted detector |
 | brown-out delay | vin falling at 1 V/us, port loaded with 1 pF | 0.49 us worst | at most 2 us (own row) | ss_hot | extracted detector |
-| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 37.4 us worst, 36.8 us at tt, output error 2.97 mV worst | at most 40 us, 8 mV (own rows) | ss_cold | extracted top, whole circuit |
-| power-up with en tied high | vin ramped in 10 us, vref and ibias with vin or after it, every corner | no ready before five strobes, output error 2.97 mV worst | none before the search, 8 mV (own rows) | ff_hot | extracted top, whole circuit |
-| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 4.12 mV worst, 2.27 mV at tt | at most 8 mV (own row) | ff_hot sample 3 | extracted top, whole circuit |
+| recovery after a supply dip | vin to 1.2 V for 5 us, 1 mA, every corner | 37.4 us worst, 36.8 us at tt, output error 3.21 mV worst | at most 40 us, 8 mV (own rows) | ss_hot | extracted top, whole circuit |
+| power-up with en tied high | vin ramped in 10 us, vref and ibias with vin or after it, every corner | no ready before five strobes, output error 3.21 mV worst | none before the search, 8 mV (own rows) | ff_hot | extracted top, whole circuit |
+| code found at the lowest release level | found at 1.45 V, held at 1.5 and 1.95 V, 1 mA, 8 seeds a corner | 5.17 mV worst, 3.01 mV at tt | at most 8 mV (own row) | ff_hot sample 2 | extracted top, whole circuit |
 | line step | 1.5 to 1.95 V and back with 1 us edges, 1 mA | 34.4 mV worst, 25.3 mV at tt, flag never raised | flag never raised (own row), deviation none (stretch) | ff_hot | extracted top |
 | keep-alive level | 0, 10 and 100 uA, every corner, 8 seeds a corner | 1.215 to 1.234 V | 1.21 to 1.25 V (own row) | ss_cold sample 8 lowest | extracted keep-alive |
 | keep-alive phase margin | 0, 10, 100 and 150 uA, every corner | 63.7 deg worst | at least 45 deg (own row) | ss_hot, no load | extracted keep-alive |
@@ -136,9 +136,9 @@ Before trim, with the code held at 16, the output error is set by ea's input off
 |---|---|---|---|---|
 | tt | 32 | model on the extracted top, `make model-stats` of 2026-12-26 | +0.50 / 5.78 / +12.91 mV | +1.12 / 0.75 / +2.58 mV |
 | ff_hot | 32 | model on the extracted top, `make model-stats` of 2026-12-26 | +2.14 / 5.55 / +15.14 mV | +3.15 / 0.75 / +4.31 mV |
-| tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted top cell, whole circuit, whole run | not run | worst 4.08 mV (ff_hot sample 8) |
+| tt, ss_cold, ss_hot, ff_hot | 8 a corner | extracted top cell, whole circuit, whole run | not run | worst 4.36 mV (ff_hot sample 5) |
 
-At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.210 mV (ff_hot sample 3), and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.0005 mV. The model's code equals the circuit's at every one of those seeds. The two model rows of the table above come from block runs of the extracted top, and no seed of them ends on code 0 or 31. doc/model-stats.md gives the table as its script writes it.
+At the 16 seeds of the model bench in the whole run (4 a corner) the model's signed error after trim agrees with the whole circuit's within 0.206 mV (ff_hot sample 3), and ldo_core held at the circuit's code reproduces the whole circuit's output within 0.007 mV. The model's code equals the circuit's at every one of those seeds. The two model rows of the table above come from block runs of the extracted top, and no seed of them ends on code 0 or 31. doc/model-stats.md gives the table as its script writes it.
 
 The model (model/talon_model.py) computes the regulated output as vout = (vref + vos(code, vg)) / beta, with beta the divider's ratio with its mismatch and vos ea's input offset at a code with its output at the pass gate's level vg. It replays the five decisions of the search on ea's output at each strobe against the comparator's trip level, reading that output from one transient of ea under the trial codes in turn, because near balance ea has not settled by the strobe (doc/notes/model-settling-limited-decisions.md). Every parameter comes from block runs of ldo_core at the same corner and seed.
 
@@ -161,7 +161,7 @@ At ff_hot the output holds within 8 mV of 1.2 V from a load of 15 uA up. The lea
 
 If the digital core can idle below 15 uA at high temperature on a fast part, a bleed of 15 uA on vout keeps the output within 8 mV.
 
-The stretch row on output noise (71.4 uV against 60 uV) is missed as well, and gates nothing.
+The stretch row on output noise (71.0 uV against 60 uV) is missed as well, and gates nothing.
 
 ## Curves
 

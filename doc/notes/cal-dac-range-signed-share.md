@@ -37,4 +37,4 @@ ea's dac_bias diode is fed by two fingers of 1/2 um. The same bench on the extra
 
 The second finger changes the extracted netlist's device order, so a seed now draws other values for the same devices: the offset's sigma over the 24 samples reads 3.8 to 4.2 mV where the earlier draw read 4.4 to 4.8 mV. Two other draws (`--seed 2` and `--seed 3`, 24 samples at ss_cold, ff_cold_1v5, tt_cold_1v5 and ss_cold_rc_low_1v5) gave 3.4 to 4.3 mV and at most 0.754 on 4/3 of the mean plus four sigma. With the earlier draw's 4.77 mV at ss_cold the figure would be about 0.85, still within 0.967. doc/corners.md gives the thirteen crossings.
 
-The larger unit current is drawn from the folding sources, so the supply current rises only by the second finger's 0.32 uA at tt. The keep-or-clear search leaves up to one LSB, now about 2.1 mV at the output instead of 1.06 mV, which moves the figures that sit on one code at one corner without mismatch: at ff_hot without load the output error went from 10.12 to 10.26 mV (the pending row regulates_load_range), and at 1 mA from 2.96 to 3.20 mV.
+The larger unit current is drawn from the folding sources, so the supply current rises only by about the second finger's current: 116.7 uA at tt and no load in the whole run against 116.3 uA before. The keep-or-clear search leaves up to one LSB, now about 2.1 mV at the output instead of 1.06 mV, which moves the figures that sit on one code at one corner without mismatch: at ff_hot without load the output error went from 10.12 to 10.26 mV (the pending row regulates_load_range), and at 1 mA from 2.96 to 3.20 mV.
