@@ -26,7 +26,7 @@ xinv0b_n bit0_p bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 
 * Every unit is a copy of ea's dac_bias diode unit (W = 0.5, L = 4) and always conducts,
 * so the current drawn from fold_a and fold_b together is the same for every code. The
-* steering switches carry at most 16 units (about 0.45 uA at tt), so minimum devices
+* steering switches carry at most 16 units (about 1.3 uA at tt), so minimum devices
 * suffice. They also act as cascodes, so a unit's current does not depend on the side
 * that takes it.
 
