@@ -134,7 +134,7 @@ You need a machine of the project's chip image: ngspice 45 with d_cosim, Icarus 
 | `make calibrate` | builds the logic for cosimulation and runs the whole circuit's power-up calibration at typical, printing the output error (vout_error_mv) and the trim code (trim_code) |
 | `make test` | builds everything, runs the project's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run`, which runs `make test`, took 14.2 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (10:25 UTC), with 84.6 minutes of user CPU time, within the project's budget of 110 minutes; the figures of the table are from that run. The costliest benches were calibrate (48 runs, about 17 minutes), the model bench (17, about 17), supply_drift (32, about 12), dac_range (96, about 9) and dip (12, about 8), read from the run folders' file times in the 10:25 run. The DAC range bench runs 24 samples a corner and places only the three leaves that set its operating points. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 440 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
+`.ci/run`, which runs `make test`, took 14.2 minutes on 8 cores on a clean clone with an empty HOME on 2026-12-26 (10:25 UTC), with 84.6 minutes of user CPU time, and 14.0 minutes with 83.3 minutes of user CPU time when run again at 10:41 UTC after changes to comments and documents only, with the same figures; both are within the project's budget of 110 minutes, and the figures of the table are from the first. The costliest benches were calibrate (48 runs, about 17 minutes), the model bench (17, about 17), supply_drift (32, about 12), dac_range (96, about 9) and dip (12, about 8), read from the run folders' file times in the 10:25 run. The DAC range bench runs 24 samples a corner and places only the three leaves that set its operating points. The budget keeps CI within its 120 minutes on a 2-core host whose runs take up to 2.8 times as long. The extracted ldo_core holds 440 instances, 50 of them the pass device's fingers and 47 the keep-alive's. Against the 53.6 minutes of the run before the keep-alive, the calibrate run now lasts 45 us instead of 33 us (the search waits for the keep-alive and the release runs longer), the dip bench 97 us instead of 66 us, and the configuration adds twelve whole-circuit runs at 100 uA and the keep-alive's own benches. With the pass device drawn as 250 fingers of 10 um the clean-clone run used 135.6 minutes (doc/notes/layout-pass-device-wide-fingers.md).
 
 Other targets: `make crossings` runs each block's shortest bench at the corner crossings of corners/crossings.toml (about an hour, outside CI, results in doc/corners.md), `make dac-crossings` runs the DAC range bench with 24 samples at thirteen crossings of process, supply end and temperature end (outside CI, results in doc/corners.md), `make pictures` renders the drawn cells, `make model-stats` runs the model over 32 seeds at tt and ff_hot (block runs only, outside CI, results in doc/model-stats.md), and `make datasheet-plots` draws the datasheet's curves into doc/datasheet from the curve files that the calibrate, dip, loadstep, loop, psr and noise benches leave in the last whole run (build/signoff/talon_rail).
 
