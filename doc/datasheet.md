@@ -39,7 +39,7 @@ While en is low both regulators are off, ea's inputs are both held at vref and t
 
 The keep-alive sources at least 150 uA at 1.5 V and ss_cold. While the core draws no more than about 100 uA in reset, the output therefore stays between 1.15 and 1.25 V from about 8 us after en through the search, the close and the release. A larger load during the search pulls the output down to where the keep-alive's current meets it (about 0.25 V at 1 mA), and the main loop brings it up after the close as before.
 
-When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. With the keep-alive holding the output below the main loop's target, this inrush peaks at 1.18 to 1.40 mA at 1 mA load over the four corners (1.34 mA at tt, 1.40 mA at ff_hot). The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted top cell, in the whole run that the Results section names. The earlier figures at no load and at 10 mA were not taken again.
+When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. With the keep-alive holding the output below the main loop's target, this inrush peaks at 1.18 to 1.41 mA at 1 mA load over the four corners (1.35 mA at tt, 1.41 mA at ff_hot). The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted top cell, in the whole run that the Results section names. The earlier figures at no load and at 10 mA were not taken again.
 
 ## Keep-alive regulator
 
