@@ -140,10 +140,10 @@ end
 let offset_mv = 1000 * $offsets[1]
 let range_mv = 1000 * ($offsets[2] - $offsets[3])
 let lsb_mv = range_mv / 31
-let offset_share = abs(offset_mv) / (range_mv / 2)
 * The signed share keeps the offset's sign, so its sigma over the samples is the offset's
 * own. Four thirds of it, taken as mean +- 3 sigma, bounds 4/3 of the mean +- 4 sigma.
 let offset_share_signed = offset_mv / (range_mv / 2)
+let offset_share = abs(offset_share_signed)
 let offset_share_scaled = 4 / 3 * offset_share_signed
 if $bracketed eq 1
   echo "offset_mv = $&offset_mv"

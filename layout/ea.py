@@ -215,9 +215,10 @@ def draw(layout):
     cas_b = mos_row(top, "pfet", 6.33, cascode_row, 10.0, 0.5, 8, bars=("bottom",))
     diode_cp = mos_row(top, "pfet", 13.66, cascode_row, 5.71, 0.5, 1, bars=("bottom",))
     bias_pair = mos_row(top, "pfet", 15.2, cascode_row, 5.71, 1.0, 2, bars=("bottom",))
-    feed_dac = mos_row(top, "pfet", 18.6, cascode_row, 1.0, 2.0, 1, bars=("bottom",))
+    feed_length = 2.0
+    feed_dac = mos_row(top, "pfet", 18.6, cascode_row, 1.0, feed_length, 1, bars=("bottom",))
     # the second feed finger stands above the first, clear of the met2 line at y = 25.2
-    feed_dac_b = mos_row(top, "pfet", 18.6, cascode_row + 4.5, 1.0, 2.0, 1, bars=("bottom",))
+    feed_dac_b = mos_row(top, "pfet", 18.6, cascode_row + 4.5, 1.0, feed_length, 1, bars=("bottom",))
     box(top, "psdm", -1.125, cascode_row - 0.125, feed_dac["diff"][2] + 0.125, cascode_row + 10.125)
     vcp_bar = cas_a["bars"]["bottom"]
     box(top, "met1", vcp_bar[0], vcp_bar[1], column(diode_cp, 1) + 0.13, vcp_bar[3])
@@ -225,7 +226,7 @@ def draw(layout):
     vbp_bar = bias_pair["bars"]["bottom"]
     box(top, "met1", column(bias_pair, 0) - 0.13, vbp_bar[1], feed_dac["bars"]["bottom"][2], vbp_bar[3])
     tie_column(bias_pair, 0, vbp_bar[1], bias_pair["column_metal"][1])
-    feed_gate = (feed_dac["gates"][0] + 1.0)
+    feed_gate = feed_dac["gates"][0] + feed_length / 2
     box(top, "met1", feed_gate - 0.15, feed_dac["bars"]["bottom"][1], feed_gate + 0.15, feed_dac_b["bars"]["bottom"][3])
 
     # connect the cascodes to the mirror, out and folding buses
