@@ -1,6 +1,6 @@
 # talon-rail datasheet
 
-talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed. A brown-out flag holds the calibration in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready. A keep-alive regulator holds the output whenever en is high and the main loop is open, so the core keeps its supply through every search and through a brown-out down to about 1.35 V.
+talon-rail is a 1.2 V low-dropout regulator on SKY130 for the digital core of a wearable monitor. It runs from a 1.5 to 1.95 V rail between -20 and 85 C and supplies 0 to 10 mA into 100 pF of on-chip decoupling, with no off-chip capacitor. At every power-up it trims its error amplifier's offset with a 5-bit search, so the output lands within 8 mV of 1.2 V at every corner and mismatch seed. A brown-out flag holds the calibration in reset while the supply is low, so a power-up with en tied high or a supply dip ends in a fresh trim and a true ready. A keep-alive regulator holds the output whenever en is high and the main loop is open, so a core in reset that draws up to about 100 uA keeps its supply through every search and through a brown-out down to about 1.35 V.
 
 The loop is a folded-cascode error amplifier (ea) driving a PMOS pass device, compensated by a series Rz-Cz network from the pass gate to vin. A 5-bit current DAC steers current between ea's folding nodes, and a StrongARM comparator tells the calibration logic (sar_cal) on which side of mid-supply ea's open-loop output sits. The README gives the block diagram.
 
@@ -37,7 +37,7 @@ en may be tied high. The brown-out flag is the power-on reset: while vin ramps u
 
 While en is low both regulators are off, ea's inputs are both held at vref and the trim code is 16. When en rises, the keep-alive regulator turns on and brings the output to its own level of about 1.23 V, and the search waits 13 cycles for it before its first strobe and then runs with the main loop open. It sets each trim bit from bit 4 down, holds it three clock cycles, strobes the comparator once, and keeps the bit unless ea's output is above mid-supply. At the last decision the keep-alive steps its level down to about 1.17 V, under the main loop's, and three cycles later cal falls and the loop closes onto an output below its target, so the main loop takes the output from below. The keep-alive's amplifier stops by itself 16 to 18 us after its level steps down, once the main loop holds the output alone, the bleeder turns on 26 cycles after the close, and ready rises 36 cycles after the close, 37 us after en. The core must stay in reset until ready is high.
 
-The keep-alive sources at least 150 uA at 1.5 V and ss_cold. While the core draws no more than about 100 uA in reset, the output therefore stays between 1.15 and 1.25 V from about 8 us after en through the search, the close and the release. A larger load during the search pulls the output down to where the keep-alive's current meets it (about 0.25 V at 1 mA), and the main loop brings it up after the close as before.
+The keep-alive sources at least 150 uA at 1.5 V and ss_cold. With a core that draws about 100 uA in reset, the output therefore stays between 1.15 and 1.25 V from about 8 us after en through the search, the close and the release. At no load it leaves that band: at ff_hot it rises above 1.25 V about 1 us after the close, to 1.277 V, and stays there until the bleeder turns on 13 us after the close (the no-load case of gate_high_margin in signoff/pending), and at tt, ss_cold and ss_hot it dips below 1.15 V for up to 0.5 us when the bleeder turns on, to 1.127, 1.131 and 1.119 V. A load larger than the keep-alive can source pulls the output down during the search to where the keep-alive's current meets it, and the main loop brings it up after the close as before. From 8 us after en to the close, the least output at 1 mA is 1.167 V at ff_hot, 1.169 V at tt, 0.953 V at ss_hot and 0.901 V at ss_cold, over the corner runs and 8 seeds a corner, and at 10 mA it is 0.61, 0.49, 0.28 and 0.23 V in the same order, in the corner runs without mismatch. These figures are read from the calibrate bench's curves (startup_wave.txt) in the whole run that the Results section names, on the extracted top cell.
 
 When cal falls, ea's output is released from its calibration level onto the pass gate, and the supply current rises while the gate settles to its regulating level. With the keep-alive holding the output below the main loop's target, this inrush peaks at 1.18 to 1.41 mA at 1 mA load over the four corners (1.35 mA at tt, 1.41 mA at ff_hot). The figures are the calibrate bench's inrush_ma (stretch row inrush_current) on the extracted top cell, in the whole run that the Results section names. The earlier figures at no load and at 10 mA were not taken again.
 
@@ -61,7 +61,7 @@ The level and the release figures that are not rows come from `signoff sim` runs
 
 When ka_on falls, the three fingers' gates swing from vref to vss within nanoseconds, and their overlap capacitance kicks the keep-alive's pass gate, so the output rises by 17 to 35 mV for well under a microsecond before it steps down (1.247 V at ff_hot and 100 uA, 1.253 V at tt and 1 mA, in the calibrate curves of the same whole run). A slower pull-down of the step node would remove the kick, and is not built yet.
 
-A core that draws more than the keep-alive can source during a search pulls the output down to where the two currents meet (about 0.25 V at 1 mA), and the main loop brings it back after the close as before. The keep-alive does not limit its own current into a short.
+A core that draws more than the keep-alive can source during a search pulls the output down to where the two currents meet, and the main loop brings it back after the close as before; the Power-up section gives the least output during the search at 1 and 10 mA. The keep-alive does not limit its own current into a short.
 
 ## Brown-out flag
 
